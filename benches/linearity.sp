@@ -23,20 +23,19 @@ vcode code 0 0
 
 .subckt msb_gates code gp gn k=0
 bgp gp 0 v = vdd * min(max(4 * k + 4 - v(code), 0), 1)
-bgn gn 0 v = vdd - v(gp)
+bgn gn 0 v = vdd - vdd * min(max(4 * k + 4 - v(code), 0), 1)
 .ends
 
+* Gate expressions depend on v(code) alone. Chaining them through other B-source nodes
+* made Newton fail at many points again.
 .subckt lsb0_gates code gp gn
-bbit bit 0 v = 1 - abs(v(code) - 2 * floor(v(code) / 2) - 1)
-bgp gp 0 v = vdd * (1 - v(bit))
-bgn gn 0 v = vdd * v(bit)
+bgp gp 0 v = vdd * abs(v(code) - 2 * floor(v(code) / 2) - 1)
+bgn gn 0 v = vdd - vdd * abs(v(code) - 2 * floor(v(code) / 2) - 1)
 .ends
 
 .subckt lsb1_gates code gp gn
-bphase phase 0 v = v(code) - 4 * floor(v(code) / 4)
-bbit bit 0 v = min(min(max(v(phase) - 1, 0), 1), 4 - v(phase))
-bgp gp 0 v = vdd * (1 - v(bit))
-bgn gn 0 v = vdd * v(bit)
+bgp gp 0 v = vdd - vdd * min(min(max(v(code) - 4 * floor(v(code) / 4) - 1, 0), 1), 4 - v(code) + 4 * floor(v(code) / 4))
+bgn gn 0 v = vdd * min(min(max(v(code) - 4 * floor(v(code) / 4) - 1, 0), 1), 4 - v(code) + 4 * floor(v(code) / 4))
 .ends
 
 xgates0 code gp0 gn0 msb_gates k=0

@@ -24,8 +24,9 @@ cclkr clkr 0 5f
 
 * ARRAY CLOCK WIRING
 * The spine is Metal3, 1 um wide, 20 um per section along the array edge. Each row
-* is Metal2, 0.5 um wide, 20 um per cell. ccell is the clkc load of one cell.
-.param ccell=5.6f
+* is Metal2, 0.5 um wide, 20 um per cell. ccell is the clkc load of one cell,
+* from the charge it draws at tt.
+.param ccell=4.7f
 .subckt clock_row in end ccell_end=5.6f
 r1 in n1 3.52
 r2 n1 n2 3.52

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working
+cases by hand (headroom, range, timing and CPU time at the worst corner). No simulation was run
+in the review itself. Each finding below is kept with its failing case, the fix and the test or
+run that now covers it. A finding whose part is not built yet says so, and its rule stands in
+``signoff/pending`` until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A 2 Mohm reference model draws V(iref)/2 Mohm more than 10 uA, and the replica cascode's
+       drain sits about 0.5 V above a unit's tail. Full scale reaches 1.080 mA at fast_hot.
+     - Reference modelled as 10 uA with 20 Mohm and 1 pF. The replica is five 3 um fingers
+       against the unit's two, so the ratio is exact in layout terms, and the unit Rout is above
+       90 Mohm.
+     - ``full_scale`` at every corner, which prints V(iref), the pin current and the unit current
+   * - R2
+     - serious
+     - Model and transistor INL drawn from different netlists act as independent samples, so
+       agreement within 0.15 LSB fails most seeds.
+     - The agreement bench takes cell currents, Rout and the code sweep from one ngspice run.
+     - not built yet (``agreement`` pending)
+   * - R3
+     - serious
+     - Timed from the capture edge, settling reads 15.1 ns, and a sample one period off reads the
+       neighbouring code.
+     - The update edge is the falling edge of clk at the pin. Every transient figure is timed
+       from it.
+     - ``settling``; ``tests/test_measure.py`` (known delay, clock edge swapped)
+   * - R4
+     - serious
+     - The 256-code ramp takes 20 to 32 minutes in one run, and faults aimed at long rows rerun
+       thousands of core-seconds.
+     - Ramp in four segments of 64 codes. Faults aimed at ``full_scale`` and ``logic_bench``.
+     - the first ``signoff run``, with bench times in the README
+   * - R5
+     - serious
+     - Rows that say extracted sit in a configuration that has no DRC, LVS or extraction, and a
+       capacitance-only extraction hides the vdd drop.
+     - Layout key and an analog configuration once the array is drawn. The drop is computed from
+       the drawn widths.
+     - not built yet (drawn array pending)
+   * - R6
+     - minor
+     - Subtracting an ideal step at the clock edge leaves 2.6 pV s before any glitch.
+     - Impulse is the net area of 127 to 128 less that of 128 to 129.
+     - ``glitch``; ``tests/test_measure.py``
+   * - R7
+     - minor
+     - The tail follows the lower switch gate, so a high crossing pushes the units into triode.
+     - Cell budget of 50 mV tail excursion while switching.
+     - ``glitch`` prints ``tail_mv``; ``benches/blocks/cell.sp``
+   * - R8
+     - minor
+     - Benches that print only 0/1 flags give identical samples.
+     - ``linearity`` prints the largest INL and DNL beside its flags.
+     - ``linearity``
+   * - R9
+     - minor
+     - Rows at vdd = 1.08 V leave vddd at the corner value.
+     - Benches under ``at`` hold no logic. Benches with logic supply it from vddd.
+     - reading of the decks: ``linearity`` and ``fullscale`` hold no logic
+   * - R10
+     - minor
+     - The cells have no reset, and an operating point can leave latches metastable.
+     - Transient benches start from power-up with ``uic`` and drop two periods.
+     - ``function``
+   * - R11
+     - minor
+     - Switch drain capacitance was missing from the settling budget.
+     - Budget corrected in the error budget.
+     - ``settling``
+   * - R12
+     - minor
+     - The decoder-to-cell path is a half-period path; timed over a whole period, setup passes a
+       decoder that misses the falling edge.
+     - The SDC times the decoder outputs against the falling edge.
+     - not built yet (flow pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - With outp and outn swapped (or gp read as the true output), code 255 gives -255 mV. The
+       endpoint line reverses with it, so INL stays small and every row passes.
+     - A cell that is on drives gp low and gn high. The INL measurement refuses a record in which
+       outp - outn is not negative at code 0 and positive at code 255, so ``function``,
+       ``ramp`` and ``linearity`` fail on swapped outputs.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (swapped outputs must raise);
+       ``benches/blocks/cell.sp`` (gp low when on)
+   * - S2
+     - serious
+     - Hold of d at the pins is not specified, and the register's clock arrives through the clock
+       buffer. d launched 0.2 ns after the edge is taken early, and 127 to 128 can capture any
+       code for one period.
+     - Setup and hold of d are specified at the pins, with hold of zero or less. The flow's SDC
+       adds the clock buffer's delay at each corner to the input constraints, so the flow
+       delays d as needed.
+     - not built yet (the flow; the rule stands in ``signoff/pending``)

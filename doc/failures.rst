@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Failures met while building the first cut, with their cause and fix.
+
+Bias cascode voltage too low
+----------------------------
+
+The first bias drew vbc from a 1 um by 4 um PMOS diode at 10 uA. Its source-gate voltage was
+over 1 V, so vbc sat at 0.06 to 0.14 V, the replica and unit sources were pushed into triode,
+and a unit carried 0.85 uA at tt instead of 4 uA. The diode is now 1 um by 1 um, which leaves
+the sources 0.28 to 0.40 V of Vsd over the corners.
+
+Mirror ratio 3% high
+--------------------
+
+With the replica drawn as one 15 um finger against the unit's one 6 um finger, a unit carried
+4.15 uA for 10.03 uA in the pin at every corner, 3.3% above the 2.5 ratio. The narrow-width
+effect differs between the two widths. Both are now built from 3 um fingers (five in the
+replica, two in the unit), and the unit carries 4.008 to 4.021 uA.
+
+DC sweep falling back to gmin stepping
+--------------------------------------
+
+The 256-code DC sweep with full-swing gate steps needed dynamic gmin stepping at every point
+(370 Newton iterations per code) and took 6 minutes at tt. At some codes gmin stepping failed
+and source stepping took over. The gates now move linearly between codes, the sweep takes four
+points per code, and every gate expression depends on v(code) alone. The sweep then converges
+directly and takes 30 s at tt.
+
+Whole-DAC transient limited by a 20 ps step
+-------------------------------------------
+
+The first transient benches asked for a 20 ps print step, which ngspice also takes as the
+largest time step, and the XSPICE bridges cut trtol to 1. The first 30 ns of the function
+bench ran for more than two minutes. The benches now use a 1 ns step and set xtrtol to 7.
+
+Bias too slow for a power-up start
+----------------------------------
+
+The operating point of the whole DAC failed in dynamic and true gmin stepping, so the first
+transient benches started from power-up with uic. The output then stayed within 1 mV of zero
+for the whole settling bench. At power-up vbp follows vdd, and the 10 uA reference must pull
+it down across about 37 pF of unit gates (255 units of 18 um2), which takes about 2 us. The
+benches now start from the operating point with gmin stepping turned off, so ngspice goes
+straight to source stepping, which converges in about 12 s at tt. The cells have no reset and
+take no defined state from it, so the first two periods are still dropped.
