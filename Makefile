@@ -38,12 +38,12 @@ test: setup all
 main: setup all
 	@mkdir -p build/main
 	for segment in 1 2 3 4; do \
-	  $(SIGNOFF) ramp --corner tt --samples 0 --at segment=$$segment > build/main/ramp$$segment.log 2>&1 & \
+	  $(SIGNOFF) ramp --corner tt --samples 0 --at segment=$$segment --out build/main/ramp$$segment \
+	    > build/main/ramp$$segment.log 2>&1 & \
 	done; \
-	$(SIGNOFF) sine --corner tt --samples 0 > build/main/sine.log 2>&1; \
+	$(SIGNOFF) sine --corner tt --samples 0 --out build/main/sine > build/main/sine.log 2>&1; \
 	wait
-	$(PYTHON) -m boxsteer.plot doc/main.png $$(find build/signoff -path '*ramp*' -name ramp.dat) \
-	  $$(find build/signoff -path '*sine*' -name sine.dat)
-	@grep -h ' = ' build/main/*.log
+	$(PYTHON) -m boxsteer.plot doc/main.png $$(find build/main -name ramp.dat) $$(find build/main -name sine.dat)
+	@cat build/main/*.log
 
 include mk/*.mk

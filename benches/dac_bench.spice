@@ -28,6 +28,8 @@ rreset reset_source rst_n 50
 
 * DATA
 * Code n is driven from 1 ns + n * 20 ns with 100 ps edges, 9 ns before its capture edge.
+* code(n) compares n with a margin of 0.5, because == on the floor of a time quotient
+* missed some periods.
 .func period(t) {floor((t - 1n) / 20n)}
 .func edge(t) {min(max((t - 1n - 20n * floor((t - 1n) / 20n)) / 100p, 0), 1)}
 .func bit(c, b) {floor(c / 2 ** b) - 2 * floor(c / 2 ** (b + 1))}

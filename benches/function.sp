@@ -1,6 +1,6 @@
 function
 * Codes that set and clear every row, column and LSB line after two discarded periods
-.func code(n) {n == 2 ? 0 : n == 3 ? 255 : n == 4 ? 1 : n == 5 ? 2 : n == 6 ? 3 : n == 7 ? 4 : n == 8 ? 12 : n == 9 ? 28 : n == 10 ? 32 : n == 11 ? 60 : n == 12 ? 64 : n == 13 ? 124 : n == 14 ? 128 : n == 15 ? 192 : n == 16 ? 224 : n == 17 ? 252 : n == 18 ? 253 : n == 19 ? 254 : n == 20 ? 255 : n == 21 ? 127 : n == 22 ? 128 : n == 23 ? 129 : n == 24 ? 96 : n == 25 ? 0 : 0}
+.func code(n) {abs(n - 2) < 0.5 ? 0 : abs(n - 3) < 0.5 ? 255 : abs(n - 4) < 0.5 ? 1 : abs(n - 5) < 0.5 ? 2 : abs(n - 6) < 0.5 ? 3 : abs(n - 7) < 0.5 ? 4 : abs(n - 8) < 0.5 ? 12 : abs(n - 9) < 0.5 ? 28 : abs(n - 10) < 0.5 ? 32 : abs(n - 11) < 0.5 ? 60 : abs(n - 12) < 0.5 ? 64 : abs(n - 13) < 0.5 ? 124 : abs(n - 14) < 0.5 ? 128 : abs(n - 15) < 0.5 ? 192 : abs(n - 16) < 0.5 ? 224 : abs(n - 17) < 0.5 ? 252 : abs(n - 18) < 0.5 ? 253 : abs(n - 19) < 0.5 ? 254 : abs(n - 20) < 0.5 ? 255 : abs(n - 21) < 0.5 ? 127 : abs(n - 22) < 0.5 ? 128 : abs(n - 23) < 0.5 ? 129 : abs(n - 24) < 0.5 ? 96 : abs(n - 25) < 0.5 ? 0 : 0}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

@@ -1,6 +1,6 @@
 glitch
 * 127 to 128, where unary cell 31 turns on and both LSB cells turn off, then 128 to 129, where the one-unit LSB cell turns on
-.func code(n) {n <= 4 ? 127 : n == 5 ? 128 : 129}
+.func code(n) {n < 4.5 ? 127 : abs(n - 5) < 0.5 ? 128 : 129}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

@@ -1,6 +1,6 @@
 power
 * 32 random codes, drawn once by numpy default_rng(1).integers(0, 256, 32)
-.func code(n) {n == 2 ? 121 : n == 3 ? 131 : n == 4 ? 193 : n == 5 ? 243 : n == 6 ? 8 : n == 7 ? 36 : n == 8 ? 210 : n == 9 ? 242 : n == 10 ? 63 : n == 11 ? 79 : n == 12 ? 222 : n == 13 ? 108 : n == 14 ? 69 : n == 15 ? 211 : n == 16 ? 65 : n == 17 ? 104 : n == 18 ? 164 : n == 19 ? 140 : n == 20 ? 21 : n == 21 ? 7 : n == 22 ? 221 : n == 23 ? 192 : n == 24 ? 214 : n == 25 ? 137 : n == 26 ? 209 : n == 27 ? 84 : n == 28 ? 115 : n == 29 ? 201 : n == 30 ? 31 : n == 31 ? 77 : n == 32 ? 31 : n == 33 ? 116 : 0}
+.func code(n) {abs(n - 2) < 0.5 ? 121 : abs(n - 3) < 0.5 ? 131 : abs(n - 4) < 0.5 ? 193 : abs(n - 5) < 0.5 ? 243 : abs(n - 6) < 0.5 ? 8 : abs(n - 7) < 0.5 ? 36 : abs(n - 8) < 0.5 ? 210 : abs(n - 9) < 0.5 ? 242 : abs(n - 10) < 0.5 ? 63 : abs(n - 11) < 0.5 ? 79 : abs(n - 12) < 0.5 ? 222 : abs(n - 13) < 0.5 ? 108 : abs(n - 14) < 0.5 ? 69 : abs(n - 15) < 0.5 ? 211 : abs(n - 16) < 0.5 ? 65 : abs(n - 17) < 0.5 ? 104 : abs(n - 18) < 0.5 ? 164 : abs(n - 19) < 0.5 ? 140 : abs(n - 20) < 0.5 ? 21 : abs(n - 21) < 0.5 ? 7 : abs(n - 22) < 0.5 ? 221 : abs(n - 23) < 0.5 ? 192 : abs(n - 24) < 0.5 ? 214 : abs(n - 25) < 0.5 ? 137 : abs(n - 26) < 0.5 ? 209 : abs(n - 27) < 0.5 ? 84 : abs(n - 28) < 0.5 ? 115 : abs(n - 29) < 0.5 ? 201 : abs(n - 30) < 0.5 ? 31 : abs(n - 31) < 0.5 ? 77 : abs(n - 32) < 0.5 ? 31 : abs(n - 33) < 0.5 ? 116 : 0}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

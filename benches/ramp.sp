@@ -1,6 +1,6 @@
 ramp
 * Codes 0 and 255, then the 64 codes of one segment, after two discarded periods
-.func code(n) {n == 3 ? 255 : n >= 4 && n <= 67 ? 64 * (segment - 1) + n - 4 : 0}
+.func code(n) {abs(n - 3) < 0.5 ? 255 : n > 3.5 && n < 67.5 ? 64 * (segment - 1) + floor(n + 0.5) - 4 : 0}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

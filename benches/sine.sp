@@ -1,6 +1,6 @@
 sine
 * 32 samples of a full-scale tone in bin 3, after two discarded periods
-.func code(n) {n == 2 ? 128 : n == 3 ? 198 : n == 4 ? 245 : n == 5 ? 253 : n == 6 ? 218 : n == 7 ? 152 : n == 8 ? 79 : n == 9 ? 21 : n == 10 ? 0 : n == 11 ? 21 : n == 12 ? 79 : n == 13 ? 152 : n == 14 ? 218 : n == 15 ? 253 : n == 16 ? 245 : n == 17 ? 198 : n == 18 ? 128 : n == 19 ? 57 : n == 20 ? 10 : n == 21 ? 2 : n == 22 ? 37 : n == 23 ? 103 : n == 24 ? 176 : n == 25 ? 234 : n == 26 ? 255 : n == 27 ? 234 : n == 28 ? 176 : n == 29 ? 103 : n == 30 ? 37 : n == 31 ? 2 : n == 32 ? 10 : n == 33 ? 57 : 0}
+.func code(n) {abs(n - 2) < 0.5 ? 128 : abs(n - 3) < 0.5 ? 198 : abs(n - 4) < 0.5 ? 245 : abs(n - 5) < 0.5 ? 253 : abs(n - 6) < 0.5 ? 218 : abs(n - 7) < 0.5 ? 152 : abs(n - 8) < 0.5 ? 79 : abs(n - 9) < 0.5 ? 21 : abs(n - 10) < 0.5 ? 0 : abs(n - 11) < 0.5 ? 21 : abs(n - 12) < 0.5 ? 79 : abs(n - 13) < 0.5 ? 152 : abs(n - 14) < 0.5 ? 218 : abs(n - 15) < 0.5 ? 253 : abs(n - 16) < 0.5 ? 245 : abs(n - 17) < 0.5 ? 198 : abs(n - 18) < 0.5 ? 128 : abs(n - 19) < 0.5 ? 57 : abs(n - 20) < 0.5 ? 10 : abs(n - 21) < 0.5 ? 2 : abs(n - 22) < 0.5 ? 37 : abs(n - 23) < 0.5 ? 103 : abs(n - 24) < 0.5 ? 176 : abs(n - 25) < 0.5 ? 234 : abs(n - 26) < 0.5 ? 255 : abs(n - 27) < 0.5 ? 234 : abs(n - 28) < 0.5 ? 176 : abs(n - 29) < 0.5 ? 103 : abs(n - 30) < 0.5 ? 37 : abs(n - 31) < 0.5 ? 2 : abs(n - 32) < 0.5 ? 10 : abs(n - 33) < 0.5 ? 57 : 0}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

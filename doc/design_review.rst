@@ -73,8 +73,10 @@ run that now covers it. A finding whose part is not built yet says so, and its r
    * - R10
      - minor
      - The cells have no reset, and an operating point can leave latches metastable.
-     - Transient benches start from power-up with ``uic`` and drop two periods.
-     - ``function``
+     - Transient benches start from the operating point, which leaves the latches in no defined
+       state, and drop two periods. A power-up start is not used because the 10 uA reference
+       takes about 2 us to pull vbp down across the unit gates.
+     - ``function`` at every corner
    * - R11
      - minor
      - Switch drain capacitance was missing from the settling budget.
@@ -117,3 +119,26 @@ Second review
        adds the clock buffer's delay at each corner to the input constraints, so the flow
        delays d as needed.
      - not built yet (the flow; the rule stands in ``signoff/pending``)
+
+Architecture changes
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - serious
+     - With the row-column decode in the latch's pull-down network, the update-edge-to-gate
+       delay depended on which decode path conducted: 49 ps of spread at tt for a series-parallel
+       network and 75 ps for a balanced three-level tree, against a 20 ps budget.
+     - The decode is a static OAI21 and an inverter inside each cell, settled half a period
+       before the update edge, driving one input device on each side of the clocked latch. The
+       cell still decodes locally and switches on the clock alone. Spread 0.6 to 2.1 ps over the
+       three corners.
+     - ``benches/blocks/cell.sp`` at tt, slow_cold and fast_hot

@@ -45,3 +45,22 @@ it down across about 37 pF of unit gates (255 units of 18 um2), which takes abou
 benches now start from the operating point with gmin stepping turned off, so ngspice goes
 straight to source stepping, which converges in about 12 s at tt. The cells have no reset and
 take no defined state from it, so the first two periods are still dropped.
+
+Cell delay depending on the decode path
+---------------------------------------
+
+The first cell placed the row-column decode in the pull-down network of its clocked latch.
+Which internal nodes the code connected to each side set the delay from the update edge to the
+gate crossing, so the spread over decode paths was 49 ps at tt, and 75 ps with a balanced
+three-level tree. The decode now settles in a static OAI21 ahead of a one-device input pair,
+and the spread is 0.6 to 2.1 ps over the three corners.
+
+Tail excursion at fast_hot
+--------------------------
+
+With the driver's pull-down at 1 um and pull-up at 0.5 um, the switching gates moved the shared
+tail by 94 mV, because the switches' n-well sits on the tail and couples the gate swing into it.
+At 0.5 um and 0.4 um the excursion is 31.7 mV at tt and 45.1 mV at slow_cold, but 53.5 mV at
+fast_hot against the 50 mV cell budget. A pull-up that helps fast_hot hurts slow_cold, so the
+miss stays open until the drawn tail wiring gives its real capacitance (about 25 fF brings both
+corners under 41 mV in the cell bench).

@@ -15,6 +15,20 @@ def quad_of(cell):
     return cell // COLUMNS, cell % COLUMNS
 
 
+def comb(net, return_net, spine_ohms, spine_farads, row_ohms, row_farads):
+    """RC sections of a spine down column 0 and one line along each row of quads."""
+    lines = []
+    for row in range(ROWS):
+        above = net if row == 0 else f"{net}_s{row - 1}"
+        lines.append(f"r{net}_s{row} {above} {net}_s{row} {spine_ohms}")
+        lines.append(f"c{net}_s{row} {net}_s{row} {return_net} {spine_farads}")
+        for column in range(COLUMNS):
+            left = f"{net}_s{row}" if column == 0 else f"{net}_{row}_{column - 1}"
+            lines.append(f"r{net}_{row}_{column} {left} {net}_{row}_{column} {row_ohms}")
+            lines.append(f"c{net}_{row}_{column} {net}_{row}_{column} {return_net} {row_farads}")
+    return lines
+
+
 def main():
     cells = list(range(MSB_CELLS)) + sorted(LSB_UNITS)
     ports = " ".join(f"gp{k} gn{k}" for k in cells)
@@ -28,14 +42,7 @@ def main():
         "* A spine runs down column 0 and a line runs along each row.",
     ]
     for line in ("vbp", "vbc"):
-        for row in range(ROWS):
-            above = line if row == 0 else f"{line}_s{row - 1}"
-            lines.append(f"r{line}_s{row} {above} {line}_s{row} 2.2")
-            lines.append(f"c{line}_s{row} {line}_s{row} vdd 2f")
-            for column in range(COLUMNS):
-                left = f"{line}_s{row}" if column == 0 else f"{line}_{row}_{column - 1}"
-                lines.append(f"r{line}_{row}_{column} {left} {line}_{row}_{column} 2.2")
-                lines.append(f"c{line}_{row}_{column} {line}_{row}_{column} vdd 2f")
+        lines += comb(line, "vdd", spine_ohms=2.2, spine_farads="2f", row_ohms=2.2, row_farads="2f")
     lines += [
         "",
         "* OUTPUT BUSES",
@@ -43,14 +50,7 @@ def main():
         "* The row buses meet a Metal3 spine, 4 um wide, 20 um per row: 0.45 ohm and 5 fF.",
     ]
     for side in ("outp", "outn"):
-        for row in range(ROWS):
-            above = side if row == 0 else f"{side}_s{row - 1}"
-            lines.append(f"r{side}_s{row} {above} {side}_s{row} 0.45")
-            lines.append(f"c{side}_s{row} {side}_s{row} 0 5f")
-            for column in range(COLUMNS):
-                left = f"{side}_s{row}" if column == 0 else f"{side}_{row}_{column - 1}"
-                lines.append(f"r{side}_{row}_{column} {left} {side}_{row}_{column} 0.9")
-                lines.append(f"c{side}_{row}_{column} {side}_{row}_{column} 0 5f")
+        lines += comb(side, "0", spine_ohms=0.45, spine_farads="5f", row_ohms=0.9, row_farads="5f")
     lines += [
         "",
         "* GATE PAIRS",

@@ -1,0 +1,88 @@
+Error budget
+============
+
+The static error of boxsteer is set by the 255 unit sources of 4 uA and by how well their
+current holds as the output and tail voltages move with the code. We split the 1.0 LSB INL of
+the specification three ways and check each share against the first-cut schematic. Figures
+marked *schematic* come from the runs named beside them; the others are hand calculations.
+
+INL
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Budget
+     - Estimate
+     - Basis
+   * - Unit mismatch
+     - 0.5 LSB
+     - about 0.1 LSB at the 90th percentile
+     - sigma(Vt) = 2.2 mV um / sqrt(WL) gives 0.52 mV for the 6 um by 3 um source. With
+       gm/I near 8 /V, sigma(I)/I is about 0.5%, and sigma(INL) at mid-scale is
+       0.005 x sqrt(255) / 2 = 0.04 LSB. *Schematic*: largest INL 0.035 and 0.056 LSB in two
+       seeds at tt and 1.08 V (``signoff sim ... linearity --samples 2``).
+   * - Finite unit output impedance
+     - 0.25 LSB
+     - 0.04 LSB single-ended
+     - INL = I R^2 N^2 / (4 Rimp), or R N^2 / (4 Rimp) in LSB, with R = 250 ohm and N = 255.
+       *Schematic*: the cascoded unit alone has Rout of 94 Mohm at fast and 1.08 V, 153 Mohm at
+       slow_cold and 288 Mohm at tt, for a drain between 0.3 and 0.6 V, which gives 0.043 LSB
+       at the worst corner. The switch adds a third stage of cascode, and the differential
+       output cancels the even part of the bow.
+   * - Code-dependent switch voltage, supply and bias drop
+     - 0.25 LSB
+     - below 0.01 LSB on the schematic
+     - The tail and output voltages act on the current only through Rout. *Schematic*: INL of
+       0.0001 LSB with no mismatch at tt (DC sweep, 256 codes). The drop along vdd is not in
+       the schematic; it is computed once the array is drawn and must stay under 1 mV.
+
+Full-scale current is 1.020 mA within 5%. The pin current is 10 uA plus V(iref) / 20 Mohm,
+which is 10.02 to 10.04 uA. The replica of five 3 um fingers against the unit's two sets the
+ratio at 2.5, and the remaining error is the replica's drain voltage acting through Rout.
+*Schematic* (``fullscale``): 1.0219 mA at slow_cold, 1.0227 mA at tt and 1.0233 mA at fast_hot.
+
+DNL is set by the MSB carry, where three LSB units go off and four MSB units go on, so
+sigma(DNL) = sqrt(7) sigma(I)/I, about 0.013 LSB.
+
+Headroom
+--------
+
+At slow_cold with code 255, from the ``fullscale`` deck (*schematic*, rppd at its worst-case
+corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node or drop
+     - Volts
+   * - Output, one side
+     - 0.278
+   * - Tail, switch gate at 0 V, well on the tail
+     - 0.579
+   * - Switch Vds, on side
+     - 0.30
+   * - Cascode Vsd
+     - 0.22
+   * - Source Vsd
+     - 0.28
+   * - vbc
+     - 0.246
+
+The source keeps 0.28 V against a Vdsat near 0.2 V, and the cascode keeps 0.22 V.
+
+Settling
+--------
+
+The output pole is 275 ohm on 2 pF of load, about 0.36 pF of estimated output bus and the
+switch drains, so tau is close to 0.7 ns at slow_cold. Settling to 0.5 LSB takes ln(510) = 6.2
+time constants, 4.3 ns, plus about 0.5 to 0.85 ns from the update edge to the gate crossing.
+*Schematic*: 4.97 ns at tt (``settling``).
+
+Power
+-----
+
+At 1.2 V the array draws 1.020 mA and the bias about 20 uA, which is 1.25 mW. The 65 cells and
+the clock buffer add about 0.24 mW at 50 MHz (``benches/blocks/cell.sp`` at tt, which switches
+more often than random codes do). The estimate is 1.5 mW against the specification's 3 mW.
