@@ -17,7 +17,7 @@ xloadn outn 0 load
 
 * STATIC GATE LEVELS
 * Each gate sits where its cell's driver leaves it: gp at 0 V and gn at vdd when the cell is on.
-* Between two codes the gates move linearly, and the sweep takes four steps per code, because
+* Between two codes the gates move linearly, and the sweep takes eight steps per code, because
 * Newton fails on a full-swing gate step and each point then falls back to gmin stepping.
 vcode code 0 0
 
@@ -106,7 +106,7 @@ xgates64 code gp64 gn64 lsb1_gates
 
 .control
 set num_threads=1
-dc vcode 0 255 0.25
+dc vcode 0 255 0.125
 
 * CODE POINTS
 let sweep_outp = v(outp)
@@ -118,7 +118,7 @@ let outp = 0 * vector(256)
 let outn = 0 * vector(256)
 let index = 0
 while index < 256
-  let point = 4 * index
+  let point = 8 * index
   let outp[index] = {$sweep}.sweep_outp[$&point]
   let outn[index] = {$sweep}.sweep_outn[$&point]
   let index = index + 1

@@ -24,9 +24,10 @@ DC sweep falling back to gmin stepping
 
 The 256-code DC sweep with full-swing gate steps needed dynamic gmin stepping at every point
 (370 Newton iterations per code) and took 6 minutes at tt. At some codes gmin stepping failed
-and source stepping took over. The gates now move linearly between codes, the sweep takes four
-points per code, and every gate expression depends on v(code) alone. The sweep then converges
-directly and takes 30 s at tt.
+and source stepping took over. The gates now move linearly between codes and every gate expression
+depends on v(code) alone. With four points per code the sweep converged directly at tt (30 s)
+but still fell back at 139 points at slow_cold and took 3 minutes. With eight points per code
+it converges directly at slow_cold too (11.5 s for 64 codes).
 
 Whole-DAC transient limited by a 20 ps step
 -------------------------------------------
