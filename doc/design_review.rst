@@ -59,7 +59,8 @@ run that now covers it. A finding whose part is not built yet says so, and its r
      - minor
      - The tail follows the lower switch gate, so a high crossing pushes the units into triode.
      - Cell budget of 50 mV tail excursion while switching.
-     - ``glitch`` prints ``tail_mv``; ``benches/blocks/cell.sp``
+     - ``glitch`` prints ``tail_mv``; ``benches/blocks/cell.sp``. Unmet at fast_hot (64.1 mV in
+       the whole DAC), listed in ``signoff/pending``
    * - R8
      - minor
      - Benches that print only 0/1 flags give identical samples.

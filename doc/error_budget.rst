@@ -22,7 +22,8 @@ INL
      - sigma(Vt) = 2.2 mV um / sqrt(WL) gives 0.52 mV for the 6 um by 3 um source. With
        gm/I near 8 /V, sigma(I)/I is about 0.5%, and sigma(INL) at mid-scale is
        0.005 x sqrt(255) / 2 = 0.04 LSB. *Schematic*: largest INL 0.035 and 0.056 LSB in two
-       seeds at tt and 1.08 V (``signoff sim ... linearity --samples 2``).
+       seeds at tt and 1.08 V (``signoff sim ... linearity --samples 2``); in the CI run with 40 seeds
+the largest INL is 0.141 LSB at slow_cold, 0.126 LSB at tt and 0.111 LSB at fast_hot.
    * - Finite unit output impedance
      - 0.25 LSB
      - 0.04 LSB single-ended
@@ -78,11 +79,13 @@ Settling
 The output pole is 275 ohm on 2 pF of load, about 0.36 pF of estimated output bus and the
 switch drains, so tau is close to 0.7 ns at slow_cold. Settling to 0.5 LSB takes ln(510) = 6.2
 time constants, 4.3 ns, plus about 0.5 to 0.85 ns from the update edge to the gate crossing.
-*Schematic*: 4.97 ns at tt (``settling``).
+*Schematic* (``settling``, CI run): 5.92 ns at slow_cold, 4.97 ns at tt and 4.45 ns at
+fast_hot.
 
 Power
 -----
 
 At 1.2 V the array draws 1.020 mA and the bias about 20 uA, which is 1.25 mW. The 65 cells and
 the clock buffer add about 0.24 mW at 50 MHz (``benches/blocks/cell.sp`` at tt, which switches
-more often than random codes do). The estimate is 1.5 mW against the specification's 3 mW.
+more often than random codes do). The estimate is 1.5 mW against the specification's 3 mW. *Schematic* (``power``, CI run,
+32 random codes): 1.453 mW on vdd at tt.

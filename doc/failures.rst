@@ -64,4 +64,13 @@ tail by 94 mV, because the switches' n-well sits on the tail and couples the gat
 At 0.5 um and 0.4 um the excursion is 31.7 mV at tt and 45.1 mV at slow_cold, but 53.5 mV at
 fast_hot against the 50 mV cell budget. A pull-up that helps fast_hot hurts slow_cold, so the
 miss stays open until the drawn tail wiring gives its real capacitance (about 25 fF brings both
-corners under 41 mV in the cell bench).
+corners under 41 mV in the cell bench). In the whole DAC the glitch bench reads 64.1 mV at
+fast_hot in the CI run, against 36.3 mV at tt.
+
+Source stepping failing at slow_cold
+------------------------------------
+
+At slow_cold, source stepping fails on the whole DAC, and ngspice falls back to its transient
+operating point. signoff notes that a node may then float or be unsettled. The slow_cold
+figures of the CI run look right (function 0.030 LSB, settling 5.92 ns), but the start is not a
+converged operating point. This stays open.

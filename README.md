@@ -24,28 +24,30 @@ the update edge, so the latency is half a period.
 
 ## Results
 
-First cut, schematic with estimated wire loads; no layout is drawn yet. Each figure names its
-run: `signoff sim signoff/boxsteer.toml BENCH --corner C --samples 0` (or the samples shown).
+First cut, schematic with estimated wire loads; no layout is drawn yet. The last column names
+the run that made each figure.
 
 | Row | Specification | Figure | Corner | Source and run |
 |---|---|---|---|---|
-| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0233 mA | slow_cold / tt / fast_hot | schematic, `fullscale` |
-| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 2 of 2 seeds in limits at each corner; largest INL 0.065 / 0.056 / 0.048 LSB, DNL 0.034 / 0.030 / 0.026 LSB | slow_cold / tt / fast_hot | schematic, `linearity --samples 2` |
-| monotonic | every code, 40 seeds | monotonic in 2 of 2 seeds | all three | schematic, `linearity --samples 2` |
-| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 2 of 2 seeds | all three | schematic, `linearity --samples 2` |
-| settling | 10 ns | 4.97 ns | tt | schematic, `settling` |
-| glitch (stretch) | 2 pV s | 4.01 pV s, tail excursion 36.3 mV | tt | schematic, `glitch` |
-| ramp | 0.5 LSB | 0.0030 / 0.0140 / 0.0010 / 0.0142 LSB | tt, segments 1 to 4 | schematic, `make main` |
-| function | 0.5 LSB | 0.036 / 0.026 / 0.040 LSB | slow_cold / tt / fast_hot | schematic, `function` (an earlier code table that reached 20 of its 24 codes) |
-| sine (stretch) | 45 dBc | 54.1 dBc | tt | schematic, `make main` |
-| power | 3 mW | 1.447 mW | tt | schematic, `power` |
-| logic_bench | 0 mismatches | 0 | RTL | `make logic-bench` |
-| logic_reset | 0 unknown outputs | 0 | RTL | `make reset-bench` |
+| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0233 mA | slow_cold / tt / fast_hot | schematic, CI |
+| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at each corner; largest INL 0.141 / 0.126 / 0.111 LSB, DNL 0.053 / 0.046 / 0.039 LSB | slow_cold / tt / fast_hot | schematic, CI |
+| monotonic | every code, 40 seeds | 120 of 120 runs | all three | schematic, CI |
+| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 seeds | all three | schematic, CI |
+| settling | 10 ns | 5.92 / 4.97 / 4.45 ns | slow_cold / tt / fast_hot | schematic, CI |
+| glitch (stretch, unmet) | 2 pV s | 3.99 / 4.01 / 4.01 pV s; tail excursion 35.0 / 36.3 / 64.1 mV | slow_cold / tt / fast_hot | schematic, CI |
+| ramp | 0.5 LSB | 0.0030 / 0.0140 / 0.0010 / 0.0142 LSB | tt, segments 1 to 4 | schematic, CI |
+| function | 0.5 LSB | 0.030 / 0.022 / 0.035 LSB over 21 distinct codes | slow_cold / tt / fast_hot | schematic, CI |
+| sine (stretch) | 45 dBc | 54.1 dBc | tt | schematic, CI |
+| power | 3 mW | 1.453 mW | tt | schematic, CI |
+| logic_bench | 0 mismatches | 0 | RTL | CI (`make logic-bench`) |
+| logic_reset | 0 unknown outputs | 0 | RTL | CI (`make reset-bench`) |
 | sfdr, agreement | 45 dBc, 0.15 LSB | not built yet | | model pending |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built yet | | flow pending |
 
-Runs of this table were made with `signoff sim` on 2026-12-23, up to eight side by side on
-eight cores. The full `signoff run` in CI repeats every row at its corners and samples.
+"CI" is the `signoff run signoff/boxsteer.toml` of `.ci/run` on a clean clone of main, which
+took 37 minutes on eight cores and ended SIGNOFF OPEN. At slow_cold the whole-DAC benches start
+from ngspice's transient fallback of the operating point, because source stepping fails there
+(see `doc/failures.rst`).
 
 ![Typical ramp INL and sine](doc/main.png)
 
@@ -68,7 +70,8 @@ One ngspice thread per run, eight runs side by side on eight cores:
 | sine | 702 ns | about 13 minutes at tt |
 | power | 702 ns | 856 s at tt |
 
-The first whole-DAC bench that ran was the settling bench, 165 s at tt. The ramp, function,
+These times come from `signoff sim` runs of single benches. The first whole-DAC bench that ran
+was the settling bench, 165 s at tt. The ramp, function,
 sine and power benches have their own `minutes` in `signoff/boxsteer.toml`.
 
 ## Running it
