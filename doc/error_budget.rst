@@ -28,7 +28,8 @@ the largest INL is 0.141 LSB at slow_cold, 0.126 LSB at tt and 0.111 LSB at fast
      - 0.25 LSB
      - 0.04 LSB single-ended
      - INL = I R^2 N^2 / (4 Rimp), or R N^2 / (4 Rimp) in LSB, with R = 250 ohm and N = 255.
-       *Schematic*: the cascoded unit alone has Rout of 94 Mohm at fast and 1.08 V, 153 Mohm at
+       *Schematic* (a scratch operating-point run of bias and one unit, drain stepped from 0.3 to
+       0.6 V): the cascoded unit alone has Rout of 94 Mohm at fast and 1.08 V, 153 Mohm at
        slow_cold and 288 Mohm at tt, for a drain between 0.3 and 0.6 V, which gives 0.043 LSB
        at the worst corner. The switch adds a third stage of cascode, and the differential
        output cancels the even part of the bow.
@@ -36,7 +37,8 @@ the largest INL is 0.141 LSB at slow_cold, 0.126 LSB at tt and 0.111 LSB at fast
      - 0.25 LSB
      - below 0.01 LSB on the schematic
      - The tail and output voltages act on the current only through Rout. *Schematic*: INL of
-       0.0001 LSB with no mismatch at tt (DC sweep, 256 codes). The drop along vdd is not in
+       0.0001 LSB with no mismatch at tt (``benches/linearity.sp`` run once by hand without
+       mismatch). The drop along vdd is not in
        the schematic; it is computed once the array is drawn and must stay under 1 mV.
 
 Full-scale current is 1.020 mA within 5%. The pin current is 10 uA plus V(iref) / 20 Mohm,

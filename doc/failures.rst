@@ -74,3 +74,12 @@ At slow_cold, source stepping fails on the whole DAC, and ngspice falls back to 
 operating point. signoff notes that a node may then float or be unsettled. The slow_cold
 figures of the CI run look right (function 0.030 LSB, settling 5.92 ns), but the start is not a
 converged operating point. This stays open.
+
+Code tables skipping periods
+----------------------------
+
+The first code tables of the transient benches picked a code with ``n == k`` on the floor of a
+time quotient. Some periods matched no entry and drove code 0: the sine record lost four of its
+32 codes, and the function bench reached only part of its table. The tables now compare with a
+margin of 0.5 (``abs(n - k) < 0.5``), and a stand-alone deck of the same functions reads every
+code back.
