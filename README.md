@@ -45,7 +45,8 @@ the run that made each figure.
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built yet | | flow pending |
 
 "CI" is the `signoff run signoff/boxsteer.toml` of `.ci/run` on a clean clone of main, which
-took 37 minutes on eight cores and ended SIGNOFF OPEN. At slow_cold the whole-DAC benches start
+took 37 minutes on eight cores and ended SIGNOFF OPEN (a second run, after the redundant stdcell include was dropped, took
+44 minutes with the same figures). At slow_cold the whole-DAC benches start
 from ngspice's transient fallback of the operating point, because source stepping fails there
 (see `doc/failures.rst`).
 
