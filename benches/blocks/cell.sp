@@ -1,9 +1,6 @@
 switch cell with the clock buffer and a switch pair, every decode path at 50 MHz
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+* Kit libraries, temperature and supplies of the corner, written by make
+.include corner.spice
 .options method=gear reltol=1e-4
 
 * Run from the folder that holds cells.spice, the netlists of cell, clock_buffer

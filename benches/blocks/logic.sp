@@ -1,15 +1,14 @@
 register, decoder and line drivers at 50 MHz
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../spice/logic.spice
-.temp 27
-.param vddd=1.2
+* Kit libraries, temperature and supplies of the corner, written by make
+.include corner.spice
+.include stdcells.spice
+.include spice/logic.spice
 .options method=gear reltol=1e-4
 
 * The d_cosim delay stands for the flop clock-to-output and two decode
 * gates of sg13g2_stdcell, which come to about 0.35 ns at tt. It is fixed
 * and does not follow the corner.
-.model logic_cosim d_cosim(simulation="../logic/boxsteer_cosim.so" delay=350p)
+.model logic_cosim d_cosim(simulation="logic_library/boxsteer_cosim.so" delay=350p)
 
 * SUPPLY
 vsupply vddd 0 {vddd}
