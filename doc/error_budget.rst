@@ -49,6 +49,46 @@ ratio at 2.5, and the remaining error is the replica's drain voltage acting thro
 DNL is set by the MSB carry, where three LSB units go off and four MSB units go on, so
 sigma(DNL) = sqrt(7) sigma(I)/I, about 0.013 LSB.
 
+Switching order and gradients
+-----------------------------
+
+The quads of the 63 unary cells are placed in the order of ``layout/switching_order.txt``,
+written by ``python3 -m boxsteer.order``. Consecutive cells form point-symmetric pairs about
+the array centre, so a linear gradient cancels pair by pair. Mirrored positions share one
+radius, so successive pairs alternate between the innermost and the outermost pair still free,
+and the running sum of the radius squared stays near its mean. The last entry, a mid-radius
+quad, holds the 1- and 2-unit LSB cells and the dummy unit.
+
+The same command computes endpoint INL with every unit of a quad scaled by a gradient, for the
+drawn order and for plain row order (cell k at row k / 8, column k mod 8). A 1 mV drop along
+vdd moves a unit by about 0.9%, so the gradients below are 0.9% at the outermost quad centre
+(linear) or at a corner quad centre (quadratic). Model figures, no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gradient
+     - Drawn order (LSB)
+     - Row order (LSB)
+   * - linear 0.9% along the rows
+     - 0.041
+     - 0.082
+   * - linear 0.9% along the columns
+     - 0.036
+     - 0.654
+   * - linear 0.9% on the diagonal
+     - 0.071
+     - 0.712
+   * - linear 0.9% on the other diagonal
+     - 0.072
+     - 0.658
+   * - quadratic, 0.9% at a corner
+     - 0.029
+     - 0.116
+
+The residue of the drawn order under a linear gradient is the first cell of a pair, which
+stands alone until its partner turns on.
+
 Headroom
 --------
 
