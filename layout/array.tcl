@@ -23,6 +23,7 @@ set track_pitch 0.6
 set track_widths {metal2 0.32 metal5 0.24}  ;# the wider metal2 line matches the metal5 line's load
 set tracks 22                      ;# 18 gate lines and two vdd shields at each side
 set strap_width 2.0
+set tie_gap 0.3                    ;# NW.f, n-well to substrate tie
 set spine_width 2.0
 
 # Heights in the tile, whose rail lies on its lower edge.
@@ -508,6 +509,22 @@ foreach x $tile_columns {
     }
 }
 tag vdd metal6 [expr {$left + $tile_width / 2 + 1.5}] [expr {$quads * $quad_height}]
+
+# SUBSTRATE TIE
+# A p+ ring just outside the wells, contacted all round and labelled vss on metal1. Without it
+# Magic leaves the wiring's capacitance to substrate on a floating node.
+set ring_offset [expr {$tie_gap + 0.15}]
+set ring_left [expr {$left - $ring_offset}]
+set ring_right [expr {$right + $ring_offset}]
+set ring_bottom [expr {$bottom - $ring_offset}]
+set ring_top [expr {$top + $ring_offset}]
+foreach {layer half} {psd 0.15 psc 0.08 metal1 0.19} {
+    rect $layer [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring_right + $half}] [expr {$ring_bottom + $half}]
+    rect $layer [expr {$ring_left - $half}] [expr {$ring_top - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
+    rect $layer [expr {$ring_left - $half}] $ring_bottom [expr {$ring_left + $half}] $ring_top
+    rect $layer [expr {$ring_right - $half}] $ring_bottom [expr {$ring_right + $half}] $ring_top
+}
+tag vss metal1 [expr {$left + $tile_width / 2}] $ring_bottom
 
 # BIAS LINES
 # Two vbp and two vbc lines on metal3 along every row of quads, joined by metal2 spines at the

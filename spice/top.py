@@ -98,7 +98,7 @@ def main():
     lines += [
         "",
         "* ARRAY AND LOADS",
-        f"xarray vdd vbp vbc outp outn {edges} array",
+        f"xarray vdd vss vbp vbc outp outn {edges} array",
         "xloadp outp vss load",
         "xloadn outn vss load",
         "",
