@@ -10,7 +10,7 @@ cref iref 0 1p
 
 * DAC CORE
 xbias vdd 0 iref vbp vbc bias
-xarray vdd vbp vbc outp outn
+xarray vdd 0 vbp vbc outp outn
 + gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn
 + gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn
 + gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn gp gn

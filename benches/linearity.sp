@@ -11,7 +11,7 @@ cref iref 0 1p
 
 * DAC CORE
 xbias vdd 0 iref vbp vbc bias
-xarray vdd vbp vbc outp outn gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 gp19 gn19 gp20 gn20 gp21 gn21 gp22 gn22 gp23 gn23 gp24 gn24 gp25 gn25 gp26 gn26 gp27 gn27 gp28 gn28 gp29 gn29 gp30 gn30 gp31 gn31 gp32 gn32 gp33 gn33 gp34 gn34 gp35 gn35 gp36 gn36 gp37 gn37 gp38 gn38 gp39 gn39 gp40 gn40 gp41 gn41 gp42 gn42 gp43 gn43 gp44 gn44 gp45 gn45 gp46 gn46 gp47 gn47 gp48 gn48 gp49 gn49 gp50 gn50 gp51 gn51 gp52 gn52 gp53 gn53 gp54 gn54 gp55 gn55 gp56 gn56 gp57 gn57 gp58 gn58 gp59 gn59 gp60 gn60 gp61 gn61 gp62 gn62 gp63 gn63 gp64 gn64 array
+xarray vdd 0 vbp vbc outp outn gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 gp19 gn19 gp20 gn20 gp21 gn21 gp22 gn22 gp23 gn23 gp24 gn24 gp25 gn25 gp26 gn26 gp27 gn27 gp28 gn28 gp29 gn29 gp30 gn30 gp31 gn31 gp32 gn32 gp33 gn33 gp34 gn34 gp35 gn35 gp36 gn36 gp37 gn37 gp38 gn38 gp39 gn39 gp40 gn40 gp41 gn41 gp42 gn42 gp43 gn43 gp44 gn44 gp45 gn45 gp46 gn46 gp47 gn47 gp48 gn48 gp49 gn49 gp50 gn50 gp51 gn51 gp52 gn52 gp53 gn53 gp54 gn54 gp55 gn55 gp56 gn56 gp57 gn57 gp58 gn58 gp59 gn59 gp60 gn60 gp61 gn61 gp62 gn62 gp63 gn63 gp64 gn64 array
 xloadp outp 0 load
 xloadn outn 0 load
 
