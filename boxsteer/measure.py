@@ -265,6 +265,17 @@ def excursion(time, v, period):
     return float(np.max(np.abs(values - final)))
 
 
+def wrong_way(time, v, period, start):
+    """Largest excursion of v past start, against the direction of the step that
+    the period's update edge makes, in V. It is zero when v never crosses start."""
+    final = settled_value(time, v, period)
+    if final == start:
+        raise MeasurementError(f"no step at the update edge at {period.update * 1e9:.3f} ns")
+    _, values = segment(time, v, period.update, period.end)
+    against = (start - values) * np.sign(final - start)
+    return float(max(0.0, np.max(against)))
+
+
 # SPECTRUM
 
 def amplitudes(samples):

@@ -126,17 +126,20 @@ def settling(path):
 
     period = run.periods[index]
     time = measure.settle_time(run.time, run.clk, run.out, lsb, after=period.capture)
-    return {"settle_ns": time * 1e9}
+    kick = measure.wrong_way(run.time, run.out, period, zero)
+    return {"settle_ns": time * 1e9, "kick_mv": kick * 1e3}
 
 
 def glitch(path):
     run = Transient(path, extra=["v(tail)"])
     run.check_direction()
-    major = run.periods[run.transition(127, 128)]
+    index = run.transition(127, 128)
+    major = run.periods[index]
     reference = run.periods[run.transition(128, 129)]
     impulse = measure.glitch_impulse(run.time, run.out, major, reference)
     tail = measure.excursion(run.time, run.extra["v(tail)"], major)
-    return {"impulse_pvs": impulse * 1e12, "tail_mv": tail * 1e3}
+    kick = measure.wrong_way(run.time, run.out, major, run.settled[index - 1])
+    return {"impulse_pvs": impulse * 1e12, "tail_mv": tail * 1e3, "kick_mv": kick * 1e3}
 
 
 def sine_run(path):

@@ -1,6 +1,7 @@
 # BLOCK BENCHES
 # Leaf cells outside the sign-off configuration, run from BLOCK_DIR. The corner is set on the
-# command line, for example make blocks PROCESS=ss TEMP=-40 VDD=1.08 RES=wcs CAP=wcs.
+# command line, for example make blocks PROCESS=ss TEMP=-40 VDD=1.08 RES=wcs CAP=wcs, and
+# BLOCK_FLAGS="-D gate_load=37f" passes a variable to ngspice.
 BLOCK_BENCHES ?= cell clock_buffer logic
 PROCESS ?= tt
 RES ?= typ
@@ -9,6 +10,7 @@ TEMP ?= 27
 VDD ?= 1.2
 VDDD ?= $(VDD)
 BLOCK_DIR ?= build/blocks
+BLOCK_FLAGS ?=
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 .PHONY: blocks block-files
@@ -32,7 +34,7 @@ block-files: $(BLOCK_DIR)/cells.spice
 
 blocks: block-files logic
 	@cd $(BLOCK_DIR) && for bench in $(BLOCK_BENCHES); do \
-	  ngspice -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>&1 || { tail -20 $$bench.log; exit 1; }; \
+	  ngspice $(BLOCK_FLAGS) -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>	  ngspice -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>&11 || { tail -20 $$bench.log; exit 1; }; \
 	  echo "== $$bench $(PROCESS) $(TEMP) C vdd $(VDD) vddd $(VDDD) res $(RES) cap $(CAP)"; \
 	  grep -E '^result |^(failures|clock_to_row)' $$bench.log; \
 	done

@@ -293,6 +293,67 @@ def test_excursion_picks_its_own_period():
     assert measure.excursion(time, tail, reference) == pytest.approx(0.05, rel=1e-3)
 
 
+
+# WRONG-WAY KICK
+
+KICK_DELAY = 0.6e-9  # the step starts this long after the update edge
+
+
+def kick_case(codes):
+    columns = clocked_record(codes, tau=0.2e-9, delay=KICK_DELAY, dt=5e-12)
+    time = columns["time"]
+    periods = measure.decode_periods(time, columns["v(clk)"], bits_of(columns))
+    index = next(k for k in range(1, len(periods)) if periods[k].code != periods[k - 1].code)
+    start = measure.settled_value(time, differential(columns), periods[index - 1])
+    return time, differential(columns), periods[index], start
+
+
+def test_kick_of_a_rising_step():
+    time, out, step, start = kick_case([0] * 4 + [255] * 2)
+    out = out - triangle(time, step.update + 0.05e-9, 0.4e-9, 0.03)
+    assert measure.wrong_way(time, out, step, start) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_kick_of_a_falling_step():
+    time, out, step, start = kick_case([255] * 4 + [0] * 2)
+    kicked = out + triangle(time, step.update + 0.05e-9, 0.4e-9, 0.03)
+    assert measure.wrong_way(time, kicked, step, start) == pytest.approx(0.03, rel=1e-3)
+
+    # The same dip on a falling step goes the right way
+    dipped = out - triangle(time, step.update + 0.05e-9, 0.4e-9, 0.03)
+    assert measure.wrong_way(time, dipped, step, start) == 0.0
+
+
+def test_overshoot_is_no_kick():
+    time, out, step, start = kick_case([0] * 4 + [255] * 2)
+    out = out + triangle(time, step.update + 1e-9, 1e-9, 0.05)
+    assert measure.wrong_way(time, out, step, start) == 0.0
+
+
+def test_kick_outside_its_period_is_ignored():
+    time, out, step, start = kick_case([0] * 4 + [255] * 2)
+    out = out - triangle(time, step.update + 0.05e-9, 0.4e-9, 0.02)
+
+    # A larger dip at the capture edge, before the switches move
+    out = out - triangle(time, step.capture + 0.1e-9, 0.4e-9, 0.08)
+    assert measure.wrong_way(time, out, step, start) == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.025), (0.025, 0.01)])
+def test_kick_is_the_deeper_dip(first, second):
+    time, out, step, start = kick_case([0] * 4 + [255] * 2)
+    out = out - triangle(time, step.update + 0.05e-9, 0.2e-9, first)
+    out = out - triangle(time, step.update + 0.3e-9, 0.2e-9, second)
+    assert measure.wrong_way(time, out, step, start) == pytest.approx(0.025, rel=1e-3)
+
+
+def test_kick_without_a_step_raises():
+    time, out, step, start = kick_case([0] * 4 + [255] * 2)
+    flat = np.full_like(out, start)
+    with pytest.raises(MeasurementError, match="no step"):
+        measure.wrong_way(time, flat, step, start)
+
+
 # SPECTRUM
 
 def tones(*parts, size=32):

@@ -224,6 +224,38 @@ def test_settling_of_a_first_order_step(run_dir, capsys):
                  clocked_record(codes, tau=STEP_TAU, delay=STEP_DELAY, dt=5e-12))
     result = figures("settling", capsys)
     assert result["settle_ns"] == pytest.approx(STEP_SETTLE * 1e9, abs=5e-3)
+    assert result["kick_mv"] == 0.0
+
+
+def update_edge(period):
+    return FIRST_RISE + period * PERIOD + PERIOD / 2
+
+
+@pytest.mark.parametrize("side, sign", [("v(outp)", -1), ("v(outn)", 1)])
+def test_settling_kick_on_either_output(run_dir, capsys, side, sign):
+    columns = clocked_record([0] * 5 + [255] * 3, tau=STEP_TAU, delay=STEP_DELAY, dt=5e-12)
+    time = columns["time"]
+    columns[side] = columns[side] + sign * triangle(time, update_edge(5) + 0.05e-9, 0.4e-9, 0.04)
+
+    # A larger dip a period early, while the code is still 0, is not the step's
+    columns["v(outp)"] = columns["v(outp)"] - triangle(time, update_edge(4) + 0.05e-9, 0.4e-9, 0.09)
+    write_record(run_dir / "settling.dat", columns)
+    assert figures("settling", capsys)["kick_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_settling_without_outn_fails(run_dir, capsys):
+    columns = clocked_record([0] * 5 + [255] * 3, dt=50e-12)
+    del columns["v(outn)"]
+    write_record(run_dir / "settling.dat", columns)
+    fails("settling", capsys, "v(outn)")
+
+
+def test_garbled_settling_record_fails(run_dir, capsys):
+    text = format_record(clocked_record([0] * 5 + [255] * 3, dt=50e-12))
+    lines = text.splitlines()
+    lines[400] = lines[400].replace("e-", "e+-", 1)
+    (run_dir / "settling.dat").write_text("\n".join(lines) + "\n")
+    fails("settling", capsys, "not a number")
 
 
 def test_settling_without_the_step_fails(run_dir, capsys):
@@ -242,7 +274,25 @@ def test_glitch(run_dir, capsys):
     write_record(run_dir / "glitch.dat", columns)
 
     result = figures("glitch", capsys)
-    assert result == pytest.approx({"impulse_pvs": 3.0, "tail_mv": 40.0}, rel=1e-3)
+    assert result == pytest.approx({"impulse_pvs": 3.0, "tail_mv": 40.0, "kick_mv": 0.0},
+                                   rel=1e-3)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_glitch_kick_counts_only_the_wrong_way(run_dir, capsys, up_first):
+    codes = [127] * 4 + [128, 129, 129]
+    columns = clocked_record(codes, tau=0.3e-9, delay=1.2e-9, dt=5e-12)
+    time = columns["time"]
+    early, late = update_edge(4) + 0.05e-9, update_edge(4) + 0.55e-9
+    up, down = (early, late) if up_first else (late, early)
+    doublet = triangle(time, up, 0.5e-9, 6e-3) - triangle(time, down, 0.5e-9, 4e-3)
+
+    # The 128 to 129 step carries a deeper dip that must not count
+    doublet -= triangle(time, update_edge(5) + 0.05e-9, 0.5e-9, 9e-3)
+    columns["v(outp)"] = columns["v(outp)"] + doublet
+    columns["v(tail)"] = np.full_like(time, 0.5)
+    write_record(run_dir / "glitch.dat", columns)
+    assert figures("glitch", capsys)["kick_mv"] == pytest.approx(4.0, rel=1e-3)
 
 
 def test_glitch_without_tail_fails(run_dir, capsys):

@@ -204,27 +204,28 @@ C {lab_pin.sym} 1700 540 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1700 510 0 1 {name=l124 lab=vss}
 T {weak and long keeper} 1620 555 0 0 0.2 0.2 {}
 T {SWITCH DRIVERS} 2040 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Slower gate edges leave both switches off at ss and faster ones pull the tail down at ff, so keep both widths together.} 2040 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l125 lab=state}
 C {lab_pin.sym} 2120 -30 0 1 {name=l126 lab=gp}
 C {lab_pin.sym} 2120 30 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l128 lab=vss}
-T {strong, gate falls first} 2040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=M33 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate falls first, sized for 40 fF of wire} 2040 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=M33 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 170 0 0 {name=l129 lab=state}
 C {lab_pin.sym} 2120 200 0 1 {name=l130 lab=gp}
 C {lab_pin.sym} 2120 140 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 2120 170 0 1 {name=l132 lab=vdd}
-T {weak, gates cross low} 2040 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same width, so about half as strong and the gates cross low} 2040 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 340 0 0 {name=l133 lab=state_b}
 C {lab_pin.sym} 2120 310 0 1 {name=l134 lab=gn}
 C {lab_pin.sym} 2120 370 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 340 0 1 {name=l136 lab=vss}
-T {strong, gate falls first} 2040 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=M35 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M32} 2040 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 510 0 0 {name=l137 lab=state_b}
 C {lab_pin.sym} 2120 540 0 1 {name=l138 lab=gn}
 C {lab_pin.sym} 2120 480 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 2120 510 0 1 {name=l140 lab=vdd}
-T {weak, gates cross low} 2040 555 0 0 0.2 0.2 {}
+T {as M33} 2040 555 0 0 0.2 0.2 {}

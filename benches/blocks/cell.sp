@@ -93,11 +93,16 @@ rcol col_source col 1k
 .param ctail=15f
 itail vdd_tail tail 16u
 ctail tail 0 {ctail}
-xpair tail gp gn outp outn switch_pair
+xpair vdd_tail tail gp gn outp outn switch_pair
 voutp outp 0 0.29
 voutn outn 0 0.29
-cwirep gp 0 10f
-cwiren gn 0 10f
+
+* GATE LINES
+* gate_load is the wire load of each gate line. Run ngspice -D gate_load=40f to try
+* another load, for example the smallest and largest extracted gate pairs.
+.param gate_load=10f
+cwirep gp 0 {gate_load}
+cwiren gn 0 {gate_load}
 
 * MEASUREMENT AIDS
 bgate gate_difference 0 v=v(gp)-v(gn)
@@ -105,6 +110,10 @@ bgate gate_difference 0 v=v(gp)-v(gn)
 .control
 set num_threads=1
 save v(clk) v(gp) v(gn) v(tail) v(gate_difference) v(vdd_cell) i(vcell) i(vclock)
+if $?gate_load
+  alterparam gate_load = $gate_load
+  reset
+end
 tran 2p 442n
 
 * CHECK LIMITS
@@ -300,6 +309,8 @@ let tail_mv_worst = tail_worst
 let current_ua_cell = -icell * 1e6
 let current_ua_clock_buffer = -iclock * 1e6
 let power_uw_array = supply * (65 * current_ua_cell + current_ua_clock_buffer)
+let gate_load_ff = @cwirep[capacitance] * 1e15
+echo "result gate_load_ff $&gate_load_ff"
 echo "result delay_min_ps $&delay_min_ps"
 echo "result delay_max_ps $&delay_max_ps"
 echo "result delay_spread_ps $&delay_spread_ps"
