@@ -34,7 +34,7 @@ block-files: $(BLOCK_DIR)/cells.spice
 
 blocks: block-files logic
 	@cd $(BLOCK_DIR) && for bench in $(BLOCK_BENCHES); do \
-	  ngspice $(BLOCK_FLAGS) -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>	  ngspice -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>&11 || { tail -20 $$bench.log; exit 1; }; \
+	  ngspice $(BLOCK_FLAGS) -b $(abspath benches/blocks)/$$bench.sp > $$bench.log 2>&1 || { tail -20 $$bench.log; exit 1; }; \
 	  echo "== $$bench $(PROCESS) $(TEMP) C vdd $(VDD) vddd $(VDDD) res $(RES) cap $(CAP)"; \
 	  grep -E '^result |^(failures|clock_to_row)' $$bench.log; \
 	done
