@@ -26,7 +26,7 @@ xgroup2 vdd vbp vbc tail unit
 xgroup3 vdd vbp vbc tail unit
 vgp gp 0 0
 vgn gn 0 {vdd}
-xpair tail gp gn outp outn switch_pair
+xpair vdd tail gp gn outp outn switch_pair
 voutp outp 0 0.29
 voutn outn 0 0
 

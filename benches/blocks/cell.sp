@@ -73,16 +73,17 @@ xcell vdd_cell 0 clkc_far row row_next col gp gn cell
 
 * DECODE INPUTS
 * Codes change 300 ps after each rising edge of clk, half a period before the
-* update edge. The 1 kOhm resistors stand in for the decoder outputs. Periods 11
-* and 12 toggle col alone with row high and row_next low, as in the LSB cells.
+* update edge, at the decoder supply vddd. The 1 kOhm resistors stand in for the
+* decoder outputs. Periods 11 and 12 toggle col alone with row high and row_next
+* low, as in the LSB cells.
 * period    0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
 * row       0 0 1 0 1 1 1 1 0 1 1  1  1  0  1  0  0  1  0  0  0  1
 * row_next  0 0 1 1 1 0 1 1 1 1 0  0  0  0  0  0  0  1  0  1  1  0
 * col       0 0 0 0 0 0 0 1 1 1 1  0  1  1  1  0  0  1  0  0  1  0
 * on        0 0 1 0 1 0 1 1 0 1 1  0  1  0  1  0  0  1  0  0  0  0
-vrow row_source 0 pwl(0 0 41.3n 0 41.4n {vdd} 61.3n {vdd} 61.4n 0 81.3n 0 81.4n {vdd} 161.3n {vdd} 161.4n 0 181.3n 0 181.4n {vdd} 261.3n {vdd} 261.4n 0 281.3n 0 281.4n {vdd} 301.3n {vdd} 301.4n 0 341.3n 0 341.4n {vdd} 361.3n {vdd} 361.4n 0 421.3n 0 421.4n {vdd})
-vnext next_source 0 pwl(0 0 41.3n 0 41.4n {vdd} 101.3n {vdd} 101.4n 0 121.3n 0 121.4n {vdd} 201.3n {vdd} 201.4n 0 341.3n 0 341.4n {vdd} 361.3n {vdd} 361.4n 0 381.3n 0 381.4n {vdd} 421.3n {vdd} 421.4n 0)
-vcol col_source 0 pwl(0 0 141.3n 0 141.4n {vdd} 221.3n {vdd} 221.4n 0 241.3n 0 241.4n {vdd} 301.3n {vdd} 301.4n 0 341.3n 0 341.4n {vdd} 361.3n {vdd} 361.4n 0 401.3n 0 401.4n {vdd} 421.3n {vdd} 421.4n 0)
+vrow row_source 0 pwl(0 0 41.3n 0 41.4n {vddd} 61.3n {vddd} 61.4n 0 81.3n 0 81.4n {vddd} 161.3n {vddd} 161.4n 0 181.3n 0 181.4n {vddd} 261.3n {vddd} 261.4n 0 281.3n 0 281.4n {vddd} 301.3n {vddd} 301.4n 0 341.3n 0 341.4n {vddd} 361.3n {vddd} 361.4n 0 421.3n 0 421.4n {vddd})
+vnext next_source 0 pwl(0 0 41.3n 0 41.4n {vddd} 101.3n {vddd} 101.4n 0 121.3n 0 121.4n {vddd} 201.3n {vddd} 201.4n 0 341.3n 0 341.4n {vddd} 361.3n {vddd} 361.4n 0 381.3n 0 381.4n {vddd} 421.3n {vddd} 421.4n 0)
+vcol col_source 0 pwl(0 0 141.3n 0 141.4n {vddd} 221.3n {vddd} 221.4n 0 241.3n 0 241.4n {vddd} 301.3n {vddd} 301.4n 0 341.3n 0 341.4n {vddd} 361.3n {vddd} 361.4n 0 401.3n 0 401.4n {vddd} 421.3n {vddd} 421.4n 0)
 rrow row_source row 1k
 rnext next_source row_next 1k
 rcol col_source col 1k
