@@ -69,21 +69,22 @@ xrow8 s8 clkc_far clock_row ccell_end=0
 
 * NEAR AND FAR CELLS
 * Both turn on in period 1 and off in period 2.
-vrow row_source 0 pwl(0 0 21.3n 0 21.4n {vdd} 41.3n {vdd} 41.4n 0)
+vrow row_source 0 pwl(0 0 21.3n 0 21.4n {vddd} 41.3n {vddd} 41.4n 0)
 rrow row_source row 1k
 xnear vdd_cell 0 s1 row 0 vdd_cell gp_near gn_near cell
 xfar vdd_cell 0 clkc_far row 0 vdd_cell gp_far gn_far cell
 itailnear vdd_tail tail_near 16u
 ctailnear tail_near 0 15f
-xpairnear tail_near gp_near gn_near out 0 switch_pair
+xpairnear vdd_tail tail_near gp_near gn_near out 0 switch_pair
 itailfar vdd_tail tail_far 16u
 ctailfar tail_far 0 15f
-xpairfar tail_far gp_far gn_far out 0 switch_pair
+xpairfar vdd_tail tail_far gp_far gn_far out 0 switch_pair
 vout out 0 0.29
-cwirenearp gp_near 0 10f
-cwirenearn gn_near 0 10f
-cwirefarp gp_far 0 10f
-cwirefarn gn_far 0 10f
+* Gate lines: 28.6 to 29.3 fF extracted in the array and 8 fF from the cells to its edge
+cwirenearp gp_near 0 37f
+cwirenearn gn_near 0 37f
+cwirefarp gp_far 0 37f
+cwirefarn gn_far 0 37f
 
 .control
 set num_threads=1
