@@ -32,6 +32,7 @@ The output must be negative at code 0 and positive at code 255. A record that br
 | ramp, function | `codes` | distinct codes measured |
 | settling | `settle_ns` | from the update edge of the first 0 to 255 step until the output stays within 0.5 LSB of its settled value |
 | glitch | `impulse_pvs` | magnitude of the area of the 127 to 128 transition minus that of 128 to 129, each against its own settled value over one period |
+| settling, glitch | `kick_mv` | largest excursion of outp - outn past the value settled before the update edge, against the direction of the step (0 to 255, or 127 to 128), until the end of that period; 0 when it never goes the wrong way |
 | glitch | `tail_mv` | largest excursion of `v(tail)` from its settled value after the 127 to 128 update edge |
 | sine | `sfdr_dbc` | settled values of the last 32 codes, tone in bin 3, no window |
 | power | `power_mw` | `$SIGNOFF_VDD` times the mean supply current over whole periods after the first two |
@@ -44,6 +45,10 @@ Notes:
 - The ramp record must hold a whole block of 64 codes, and the block of `$SIGNOFF_SEGMENT` when that is set. A cut-off record therefore fails.
 - The sine record must end with one whole cycle of the 32-code tone, in any phase.
 - A spur at Nyquist is halved before it is compared, so that it is on the same amplitude scale as the other bins.
+
+## Switching order
+
+`python3 -m boxsteer.order` writes `layout/switching_order.txt`, which the layout script reads, and prints endpoint INL for the drawn order and for plain row order under linear and quadratic gradients. A gradient scales every unit of a quad, so the check sees exactly the placement that Magic draws. A table that is missing, holds a line that is not three integers, repeats a quad or leaves an entry out is refused.
 
 ## Plot
 
