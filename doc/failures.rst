@@ -61,11 +61,10 @@ Tail excursion at fast_hot
 
 With the driver's pull-down at 1 um and pull-up at 0.5 um, the switching gates moved the shared
 tail by 94 mV, because the switches' n-well sits on the tail and couples the gate swing into it.
-At 0.5 um and 0.4 um the excursion is 31.7 mV at tt and 45.1 mV at slow_cold, but 53.5 mV at
-fast_hot against the 50 mV cell budget. A pull-up that helps fast_hot hurts slow_cold, so the
-miss stays open until the drawn tail wiring gives its real capacitance (about 25 fF brings both
-corners under 41 mV in the cell bench). In the whole DAC the glitch bench reads 64.1 mV at
-fast_hot in the CI run, against 36.3 mV at tt.
+At 0.5 um and 0.4 um the excursion was 31.7 mV at tt and 45.1 mV at slow_cold, but 53.5 mV at
+fast_hot in the cell bench and 64.1 mV in the whole DAC, against the 50 mV cell budget. It was
+closed together with the gate feedthrough below, by a 37 fF MIM from the tail to vdd in every
+switch pair and a stronger driver.
 
 Source stepping failing at slow_cold
 ------------------------------------
@@ -83,3 +82,69 @@ time quotient. Some periods matched no entry and drove code 0: the sine record l
 32 codes, and the function bench reached only part of its table. The tables now compare with a
 margin of 0.5 (``abs(n - k) < 0.5``), and a stand-alone deck of the same functions reads every
 code back.
+
+Gate feedthrough kick
+---------------------
+
+Right after the update edge of the 0 to 255 step, outp - outn first went 86 mV the wrong way
+(43 LSB). The strong pull-down drops gp rail to rail in about 150 ps, well inside the 0.6 ns
+output time constant, so the 2.7 fF of gate-drain overlap of each 8 um switch puts its whole
+charge on the output before any current has steered. Narrower switches could not help, because
+the 0.60 V tail limit at slow_cold sets the 8 um width (6 um gives 0.594 V). Each switch pair now
+carries two half-width dummies with source and drain on one output and the gate on the other
+side's gate line, so the differential feedthrough cancels at every instant whatever the edge
+timing. The kick is 2.1 to 7.5 mV over the corners on the schematic.
+
+Dummies raising the tail excursion
+----------------------------------
+
+The dummies' gates couple into the tail well too, which took the tail excursion to 52 mV at
+slow_cold and 62 mV at fast_hot. No driver sizing met both corners, because slow edges leave
+both switches off at ss and fast ones pull the tail down at ff. A 5 um by 5 um MIM from the tail
+to vdd halved the excursion at both corners.
+
+Driver too weak for the real gate load
+--------------------------------------
+
+The first driver (0.5 um pull-down, 0.4 um pull-up) was sized for 10 fF of gate wire. With 40 fF
+it gave 82 mV of tail excursion and 223 ps more delay at slow_cold. Its four devices are now
+1.2 um wide, which gives 30 mV and 81 ps more delay, and the pull-up is still about half as
+strong as the pull-down, so the gates still cross low. The drawn array gives every gate line
+28.6 to 29.3 fF, so the delay spread from the loads is under 2 ps.
+
+Lower gate swing rejected
+-------------------------
+
+A pull-up rail one diode below vdd was tried against the feedthrough. At slow_cold the pull-up
+became so slow that the gates crossed in the nanosecond range and the tail dipped 73 to 107 mV,
+so the idea was dropped.
+
+Floating substrate in the extracted array
+-----------------------------------------
+
+The first drawn array had no ground port, so Magic put 1.33 pF of wiring capacitance on a
+floating substrate node (0.53 pF of it from vdd and 0.32 pF from the gate lines). The array now
+has a vss port on a ring of contacted p+ diffusion around the dummy ring, and that capacitance
+goes to ground.
+
+Junction area of the outputs lumped on one device
+-------------------------------------------------
+
+In the netlist that the sign-off command extracts, one feedthrough dummy on outp (cell 58) and
+one on outn (cell 24) carry 224.8 um2 and 1898 um of source junction, which is the whole Metal1
+area and perimeter of the output net, while the other 528 fingers whose source and drain are one
+net carry none. Magic's ext2spice falls back to the node's total area of the first resist class
+that overlaps the diffusion when a terminal has none of its own, and the kit's rules define no
+class for pdiff. About 0.22 pF then hangs between each output and one cell's tail. A scratch
+comparison at tt (the same extracted netlist, once with each finger's drawn share) read
+settling at 7.26 ns against 5.60 ns and the glitch impulse at 0.165 pV s in both. The sign-off
+figures keep the extraction as it is, which errs long on settling, and the case stands in
+``signoff/pending`` as a tool item.
+
+Full scale in the analog configuration
+--------------------------------------
+
+The plan listed bias, unit and switch_pair with an empty layout in ``signoff/array.toml`` so
+that the full-scale deck would find the bias. An analog row counts only when every block of its
+deck is extracted, so ``full_scale`` fails there with the bias on its schematic, although the
+figure is met (item ``full_scale/schematic``). It stays pending until the bias is drawn.
