@@ -1,7 +1,8 @@
 linearity
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/load.spice
-.options method=gear reltol=1e-4
+* KLU gave the same INL and DNL as the default solver at slow_cold and fast_hot, 8% faster
+.options method=gear reltol=1e-4 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

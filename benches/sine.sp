@@ -7,11 +7,14 @@ sine
 .control
 set num_threads=1
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(outp) v(outn)
-* XSPICE bridges cut trtol to 1 and multiply the time points; xtrtol keeps the analog default
+* XSPICE bridges cut trtol to 1 and multiply the time points, so xtrtol restores the analog default
 set xtrtol=7
-* Gmin stepping fails on the whole DAC after a minute or more; source stepping finds the
-* operating point directly. The cell latches start from it in no defined state.
-option gminsteps=0
+
+* OPERATING POINT AND INTEGRATION
+* Gmin stepping fails on the whole DAC after a minute or more, so Newton starts from the nodesets
+* with source stepping behind it. Trapezoidal integration with KLU ran faster than gear and came
+* closer to runs at reltol 1e-5.
+option gminsteps=0 klu method=trap
 tran 1n 702n
 set wr_singlescale
 set wr_vecnames

@@ -143,3 +143,109 @@ Architecture changes
        cell still decodes locally and switches on the clock alone. Spread 0.6 to 2.1 ps over the
        three corners.
      - ``benches/blocks/cell.sp`` at tt, slow_cold and fast_hot
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - Right after the update edge of the 0 to 255 step, outp - outn went 86 mV the wrong way
+       (43 LSB) as 65 switch pairs of 8 um swung their gates rail to rail.
+     - Two half-width feedthrough dummies in every switch pair, with source and drain on one
+       output and the gate on the other side's gate line. A 37 fF MIM from tail to vdd and a
+       1.2 um driver keep the tail excursion under 50 mV.
+     - ``settling.kick_mv`` and ``glitch.kick_mv`` at every corner; ``benches/blocks/cell.sp``
+       at every corner and crossing
+   * - C2
+     - serious
+     - At slow_cold source stepping failed on the whole DAC, ngspice fell back to a transient
+       operating point, and the cell latches started undefined.
+     - Nodesets in the whole-DAC harness hold vbp and vbc near their tt values and every cell
+       latch in its off state, as reset leaves code 0, while the operating point is found. They
+       are released before it is final, and the first two periods are still dropped.
+     - run logs of settling, glitch and function at slow_cold with neither "source stepping
+       failed" nor "Transient op started" (scratch runs); every whole-DAC run of CI
+   * - C3
+     - minor
+     - After the full-scale step the first ramp codes err by 0.014 LSB for about ten periods,
+       most likely the bias lines recovering.
+     - Not built yet. The kick and recovery of vbp and vbc are measured with the model, which
+       must carry the memory or the lines are made stiffer.
+     - not built yet (model pending)
+   * - C4
+     - minor
+     - The block benches named the kit's model libraries by an absolute path.
+     - ``make blocks`` writes a corner file from ``$PDK_ROOT`` and the corner on its command
+       line, which every block bench includes.
+     - ``make blocks``, and the crossing runs of ``doc/crossings.rst``
+   * - C5
+     - minor
+     - Every bench held vdd and vddd equal. At vdd = 1.32 V and vddd = 1.08 V a decoder line
+       high leaves 0.24 V across the OAI21 PMOS.
+     - The cell bench drives its decode inputs from vddd, and the crossings put vdd and vddd at
+       opposite ends.
+     - ``doc/crossings.rst``: spread 0.60 ps and no failure with vdd high and vddd low
+
+Second round: the drawn array
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - A ring tile with its inner node floating is no shorted dummy, and LVS fails on 136 extra
+       devices.
+     - Every terminal of a ring tile, the node between source and cascode included, is tied to
+       vdd in metal.
+     - ``lvs`` in ``signoff/array.toml`` (the circuits match uniquely)
+   * - R14
+     - serious
+     - With only the array listed, the full-scale deck and LVS cannot find bias, unit and
+       switch_pair.
+     - ``signoff/array.toml`` lists them with an empty layout. LVS and extraction then run, but
+       an analog row needs every block of its deck extracted, so ``full_scale`` fails on the
+       undrawn bias although its figure is met.
+     - ``signoff run signoff/array.toml``; ``array:spec:full_scale`` in ``signoff/pending``
+   * - R15
+     - serious
+     - The bench costs of the plan exceed 240 core-minutes.
+     - Trapezoidal integration with KLU in every whole-DAC deck, checked against runs at
+       reltol 1e-5, and a function table of 14 codes that still sets and clears every row,
+       column and LSB line. The real CI time is stated in the README.
+     - the bench times of the README, from the CI run
+   * - R16
+     - serious
+     - Gate wires of 10 to 150 um spread the cell delays by 30 to 70 ps.
+     - Every gate line runs the same length to the array edge, on alternating Metal2 and Metal5
+       tracks with vdd stubs for equal neighbours, so the extracted lines carry 28.6 to 29.3 fF.
+       The 50 um from the cells to the edge stays an estimate of 8 fF in ``spice/top.py``.
+     - ``benches/blocks/cell.sp`` at 36.6 and 37.3 fF: 2.3 ps at tt, 4.0 ps at slow_cold and
+       1.6 ps at fast_hot over every decode path and both loads
+   * - R17
+     - minor
+     - Point-symmetric pairs of equal radius double a quadratic error.
+     - Successive pairs alternate inner and outer radius. ``boxsteer/order.py`` writes the table
+       that the layout reads and computes INL under linear and quadratic gradients for the
+       drawn order and for row order.
+     - ``tests/test_order.py`` (known answers); figures in ``doc/error_budget.rst``
+   * - R18
+     - minor
+     - A README that says "schematic" for a figure whose deck holds the extracted array.
+     - Every such figure is labelled extracted array.
+     - reading of the README
