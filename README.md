@@ -24,56 +24,58 @@ the update edge, so the latency is half a period.
 
 ## Results
 
-First cut, schematic with estimated wire loads; no layout is drawn yet. The last column names
-the run that made each figure.
+The unit array of sources, cascodes and switch pairs is drawn in Magic (`layout/array.tcl`),
+clean in DRC and LVS, 410.6 um by 163.6 um (67,191 um2, `signoff run signoff/array.toml`).
+Every row whose deck holds the array simulates the netlist that signoff extracts from that
+layout, labelled *extracted array* below; the other blocks are schematics with estimated wire
+loads. The figures come from single `signoff sim` runs of this state (one bench, one corner;
+linearity with two seeds), not yet from a whole CI run.
 
-| Row | Specification | Figure | Corner | Source and run |
+| Row | Specification | Figure | Corner | Source |
 |---|---|---|---|---|
-| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0233 mA | slow_cold / tt / fast_hot | schematic, CI |
-| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at each corner; largest INL 0.141 / 0.126 / 0.111 LSB, DNL 0.053 / 0.046 / 0.039 LSB | slow_cold / tt / fast_hot | schematic, CI |
-| monotonic | every code, 40 seeds | 120 of 120 runs | all three | schematic, CI |
-| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 seeds | all three | schematic, CI |
-| settling | 10 ns | 5.92 / 4.97 / 4.45 ns | slow_cold / tt / fast_hot | schematic, CI |
-| glitch (stretch, unmet) | 2 pV s | 3.99 / 4.01 / 4.01 pV s; tail excursion 35.0 / 36.3 / 64.1 mV | slow_cold / tt / fast_hot | schematic, CI |
-| ramp | 0.5 LSB | 0.0030 / 0.0140 / 0.0010 / 0.0142 LSB | tt, segments 1 to 4 | schematic, CI |
-| function | 0.5 LSB | 0.030 / 0.022 / 0.035 LSB over 21 distinct codes | slow_cold / tt / fast_hot | schematic, CI |
-| sine (stretch) | 45 dBc | 54.1 dBc | tt | schematic, CI |
-| power | 3 mW | 1.453 mW | tt | schematic, CI |
-| logic_bench | 0 mismatches | 0 | RTL | CI (`make logic-bench`) |
-| logic_reset | 0 unknown outputs | 0 | RTL | CI (`make reset-bench`) |
-| sfdr, agreement | 45 dBc, 0.15 LSB | not built yet | | model pending |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built yet | | flow pending |
+| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array, schematic bias |
+| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | largest INL 0.083 / 0.064 LSB in two seeds | slow_cold / fast_hot | extracted array |
+| settling | 10 ns | 8.03 / 7.26 / 7.01 ns | slow_cold / tt / fast_hot | extracted array |
+| kick (budget 20 mV) | | 4.7 / 2.5 / 1.1 mV | slow_cold / tt / fast_hot | extracted array |
+| glitch (stretch) | 2 pV s | 0.109 / 0.157 / 0.173 pV s; tail excursion 25.1 / 20.1 / 21.0 mV | slow_cold / tt / fast_hot | extracted array |
+| function | 0.5 LSB | **1.01 / 0.95 / 0.88 LSB, missed** (0.028 LSB at tt with the schematic array) | slow_cold / tt / fast_hot | extracted array |
+| ramp | 0.5 LSB | **0.518 LSB in segment 1, missed** | tt | extracted array |
+| sine (stretch) | 45 dBc | 50.7 dBc | tt | extracted array |
+| power | 3 mW | 1.501 mW | tt | extracted array |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
+| sfdr, agreement, flow rows | | not built yet | | pending |
 
-"CI" is the `signoff run signoff/boxsteer.toml` of `.ci/run` on a clean clone of main, which
-took 37 minutes on eight cores and ended SIGNOFF OPEN (a second run, after the redundant stdcell include was dropped, took
-44 minutes with the same figures). At slow_cold the whole-DAC benches start
-from ngspice's transient fallback of the operating point, because source stepping fails there
-(see `doc/failures.rst`).
+On the extracted array the settled codes of the whole-DAC transients drift through the record
+(code 0 reads 0.72 LSB apart at its two visits in the function bench), which the schematic array
+does not show. The function and ramp rows are therefore listed in `signoff/pending` with these
+figures until the cause in the extracted wiring is found. The extracted netlist also gives the
+whole Metal1 area of outp and outn as the junction of one device each, which makes settling read
+about 1.7 ns long at tt (`doc/failures.rst`).
 
-![Typical ramp INL and sine](doc/main.png)
+![Drawn unit array](doc/array.png)
 
-The ramp segments that follow code 255 (codes 64 and 192) start with a 0.014 LSB error that
-decays over about ten periods, which we take to be the bias lines recovering from the
-full-scale step.
+Crossings of process, supply, temperature and passives are in `doc/crossings.rst`, the
+switching order, its gradient figures and the vdd drop across the array in
+`doc/error_budget.rst`.
 
 ### Bench run times
 
-One ngspice thread per run, eight runs side by side on eight cores:
+One ngspice thread per run, with other runs on the machine, single `signoff sim` runs on the
+extracted array:
 
 | Bench | Simulated | Wall time per run |
 |---|---|---|
-| linearity | 256-code DC sweep, eight points per code | about 45 s |
-| fullscale | 52-point DC sweep | 6 s |
-| settling | 182 ns | 165 s at tt |
-| glitch | 182 ns | 181 s at tt |
-| function | 542 ns | 643 s at tt, 1209 s at slow_cold, 542 s at fast_hot |
-| ramp | 1382 ns | about 24 minutes per segment at tt |
-| sine | 702 ns | about 13 minutes at tt |
-| power | 702 ns | 856 s at tt |
+| linearity | 256-code DC sweep, eight points per code, KLU | 81 s at slow_cold |
+| fullscale | 52-point DC sweep | 5 s |
+| settling | 182 ns, trapezoidal, KLU | 134 to 151 s |
+| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 210 to 360 s |
+| function | 362 ns, 15 codes | 249 to 288 s |
+| ramp | 1382 ns | 1050 s for segment 1 at tt |
+| sine | 702 ns | 565 s at tt |
+| power | 702 ns | 702 s at tt |
 
-These times come from `signoff sim` runs of single benches. The first whole-DAC bench that ran
-was the settling bench, 165 s at tt. The ramp, function,
-sine and power benches have their own `minutes` in `signoff/boxsteer.toml`.
+Linearity, settling, glitch, ramp, sine and power stay above the plan's allowances, so the
+whole CI run is expected to take about 45 minutes on eight cores against the 30-minute aim.
 
 ## Running it
 
@@ -87,9 +89,9 @@ make test    # measurement tests, logic bench and reset bench
 
 `signoff` is the project's sign-off tool and a tool the project needs. `signoff run
 signoff/boxsteer.toml` runs every bench at its corners and mismatch samples, the planted faults
-and the pending list. Only a run whose last line is SIGNOFF PASS is signed off. Until the
-model, the flow and the drawn array exist, the run ends with SIGNOFF OPEN, and
-`signoff/pending` lists what is open and why.
+and the pending list; `signoff run signoff/array.toml` judges the drawn array alone (DRC, LVS,
+extraction, full scale). Only a run whose last line is SIGNOFF PASS is signed off. While rows
+stand in `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Ports
 
