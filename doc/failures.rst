@@ -69,10 +69,24 @@ switch pair and a stronger driver.
 Source stepping failing at slow_cold
 ------------------------------------
 
-At slow_cold, source stepping fails on the whole DAC, and ngspice falls back to its transient
-operating point. signoff notes that a node may then float or be unsettled. The slow_cold
-figures of the CI run look right (function 0.030 LSB, settling 5.92 ns), but the start is not a
-converged operating point. This stays open.
+At slow_cold Newton diverged from a zero start on the whole DAC, source stepping failed, and
+ngspice fell back to its transient operating point with the latches undefined. A few tens of mV
+of error on a switch tail sends the switch into deep weak inversion, and Newton then runs away.
+Nodesets on vbp, vbc, every cell latch in its off state and every tail (1.63 V - vdd, a line
+through the tail voltages of the three corners) now let the operating point converge directly
+at every corner. The window on the tails is narrow (0.50 to 0.63 V converge at slow_cold, where
+the solution is 0.55 V), so the tail nodeset must be checked again whenever the switch pair
+changes.
+
+Whole-DAC drift on the extracted array
+--------------------------------------
+
+With the extracted array the function bench reads 0.88 to 1.01 LSB and ramp segment 1 0.518 LSB,
+against 0.028 LSB on the schematic array. The settled codes drift through the record, and at
+slow_cold outp + outn jumps by 3.6 mV at the first full-scale step and keeps moving. Giving each
+output finger its drawn junction share did not change the function figure (0.95 LSB at tt), so
+the junction lumping is not the cause. The cause in the extracted wiring is still open, and both
+rows stand in ``signoff/pending``.
 
 Code tables skipping periods
 ----------------------------

@@ -128,6 +128,7 @@ the flow delays d as needed. The flow is not built yet, and the rule stands in
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, unit, switch_pair, cell, clock_buffer |
+| `layout/` | Magic script of the drawn array, switching order table, render and vdd-drop scripts |
 | `spice/` | array, load, logic netlist and top; array.spice and top.spice are written by their generators |
 | `rtl/` | input register, thermometer decoder and the d_cosim wrapper |
 | `benches/` | sign-off decks, the whole-DAC harness, block benches, logic and reset benches |
