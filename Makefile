@@ -15,10 +15,11 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 
 # GENERATED SPICE
-# array.spice and top.spice are committed; this target rewrites them from their generators.
+# array.spice, top.spice and start.spice are committed; this target rewrites them from their generators.
 spice:
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/top.py
+	$(PYTHON) benches/start.py
 
 # PYTHON PACKAGES
 setup: build/setup.done
