@@ -94,7 +94,7 @@ Supply drop across the array
 
 Every unit conducts at every code, so the drop along vdd is static and the same at code 0 and
 code 255. Magic extracts capacitance only, so we compute the drop from the drawn widths with
-``python3 layout/vdd_drop.py``: nine TopMetal1 straps 2 um wide and 399.4 um long over nine
+``python3 layout/vdd_drop.py``: nine TopMetal1 straps 2 um wide and 421.0 um long over nine
 Metal1 rails of 0.8 um, eighteen Metal5 straps 2 um wide and 162 um tall, and a via1 to via4
 stack with a TopVia1 at each of the 162 crossings, at the extraction rules' sheet and via
 resistances and 1.020 mA spread over the crossings. vbp and vbc carry no DC current and drop
@@ -107,19 +107,19 @@ nothing.
      - Largest drop (mV)
      - Spread over the units (mV)
    * - the left end of every TopMetal1 strap
-     - 0.42
-     - 0.13
+     - 0.43
+     - 0.14
    * - both ends of every strap
      - 0.28
      - 0.02
    * - the single vdd label only
-     - 1.25
-     - 0.42
+     - 1.27
+     - 0.43
 
 The spread is what sets a gradient, and it stays under the 1 mV budget in every case. The
 common part of the drop lowers every unit alike against the replica in the bias, which is a
 full-scale term (0.4% at the left-edge feed) and no INL. The integration rule is that vdd
-reaches the left end of every TopMetal1 strap, which leaves 0.13 mV, about 0.1% of unit
+reaches the left end of every TopMetal1 strap, which leaves 0.14 mV, about 0.1% of unit
 current, and well under 0.02 LSB of INL in the drawn order (table above).
 
 Headroom

@@ -25,6 +25,7 @@ set tracks 22                      ;# 18 gate lines and two vdd shields at each 
 set strap_width 2.0
 set tie_gap 0.3                    ;# NW.f, n-well to substrate tie
 set spine_width 2.0
+set bias_channel 2.4               ;# vbc and vbp spines left of every quad column
 
 # Heights in the tile, whose rail lies on its lower edge.
 set source_y 2.5
@@ -347,9 +348,9 @@ set first_gate [lindex $switch_layout 0 1]
 set first_gate [expr {$first_gate - ([lindex $switch_layout 0 0 5] - 1) / 2.0 * [lindex $switch_layout 0 3]}]
 set slot_x [list [expr {2 * $tile_width + $well_gap}] [expr {2 * $tile_width + 2 * $well_gap + $slot_width}]]
 set channel_x [expr {[lindex $slot_x 1] + $slot_width + 0.6}]
-set column_pitch [expr {ceil(($channel_x + ($tracks + 1) * $track_pitch) * 2) / 2}]
+set column_pitch [expr {ceil(($channel_x + ($tracks + 1) * $track_pitch) * 2) / 2 + $bias_channel}]
 set left 0.0
-set first_column $tile_width
+set first_column [expr {$tile_width + $bias_channel}]
 set right_ring [expr {$first_column + $quads * $column_pitch}]
 set right [expr {$right_ring + $tile_width}]
 set bottom [expr {-$tile_height}]
@@ -527,23 +528,30 @@ foreach {layer half} {psd 0.15 psc 0.08 metal1 0.19} {
 tag vss metal1 [expr {$left + $tile_width / 2}] $ring_bottom
 
 # BIAS LINES
-# Two vbp and two vbc lines on metal3 along every row of quads, joined by metal2 spines at the
-# left edge.
-set vbp_spine [expr {$left - 1.1}]
-set vbc_spine [expr {$left - 2.7}]
-foreach spine [list $vbp_spine $vbc_spine] name {vbp vbc} {
-    rect metal2 [expr {$spine - 0.5}] 0 [expr {$spine + 0.5}] [expr {$quads * $quad_height}]
-    tag $name metal2 $spine [expr {$quads * $quad_height / 2}]
-}
-for {set row 0} {$row < $quads} {incr row} {
-    set y [expr {$row * $quad_height}]
-    foreach height [list $vbp_y [expr {$quad_height - $vbp_y}]] {
-        rect metal3 [expr {$vbp_spine - 0.5}] [expr {$y + $height - 0.15}] $right [expr {$y + $height + 0.15}]
-        via via2 $vbp_spine [expr {$y + $height}]
-    }
-    foreach height [list $vbc_y [expr {$quad_height - $vbc_y}]] {
-        rect metal3 [expr {$vbc_spine - 0.5}] [expr {$y + $height - 0.15}] $right [expr {$y + $height + 0.15}]
-        via via2 $vbc_spine [expr {$y + $height}]
+# Two vbp and two vbc lines on metal3 along every row of each quad column, fed from metal2 spines
+# left of the column and joined by metal3 buses over the top ring. No bias line crosses a gate
+# channel: gp on metal2 and gn on metal5 crossing metal3 put 28 fF more of gp than of gn on vbp,
+# and a full-scale step moved vbp by 0.9 mV and the output by 2 LSB.
+set bias_buses [dict create vbp [expr {$top - 3.0}] vbc [expr {$top - 5.0}]]
+set bias_spines [dict create vbp -0.7 vbc [expr {0.7 - $bias_channel}]]
+set bias_heights [dict create vbp [list $vbp_y [expr {$quad_height - $vbp_y}]] \
+    vbc [list $vbc_y [expr {$quad_height - $vbc_y}]]]
+set first_spine [expr {[column_x 0] + [dict get $bias_spines vbc]}]
+set last_spine [expr {[column_x [expr {$quads - 1}]] + [dict get $bias_spines vbp]}]
+dict for {name bus} $bias_buses {
+    rect metal3 [expr {$first_spine - 0.5}] [expr {$bus - 0.25}] [expr {$last_spine + 0.5}] [expr {$bus + 0.25}]
+    tag $name metal3 [expr {$first_spine + 0.5}] $bus
+    for {set column 0} {$column < $quads} {incr column} {
+        set spine [expr {[column_x $column] + [dict get $bias_spines $name]}]
+        rect metal2 [expr {$spine - 0.2}] 0 [expr {$spine + 0.2}] [expr {$bus + 0.25}]
+        via via2 $spine $bus
+        for {set row 0} {$row < $quads} {incr row} {
+            foreach height [dict get $bias_heights $name] {
+                set y [expr {$row * $quad_height + $height}]
+                rect metal3 [expr {$spine - 0.3}] [expr {$y - 0.15}] [expr {[column_x $column] + 2 * $tile_width - 0.3}] [expr {$y + 0.15}]
+                via via2 $spine $y
+            }
+        }
     }
 }
 

@@ -3,11 +3,11 @@
 import numpy as np
 
 # DRAWN MESH
-# Nine TopMetal1 straps over nine Metal1 rails, 399.4 um long, crossed by eighteen Metal5
+# Nine TopMetal1 straps over nine Metal1 rails, 421.0 um long, crossed by eighteen Metal5
 # straps 162 um tall, with a via1 to via4 stack and a TopVia1 at every crossing.
 # Sheet and via resistances are those of Magic's extraction rules for the kit.
 STRAPS, COLUMNS = 9, 18
-LENGTH, HEIGHT = 399.4, 162.0
+LENGTH, HEIGHT = 421.0, 162.0
 TOP_SEGMENT = 0.018 * (LENGTH / (COLUMNS - 1)) / 2.0
 METAL5_SEGMENT = 0.088 * (HEIGHT / (STRAPS - 1)) / 2.0
 RAIL_SEGMENT = 0.110 * (LENGTH / (COLUMNS - 1)) / 0.8
