@@ -56,8 +56,9 @@ The crossings are:
 
 Each run is ``make blocks BLOCK_BENCHES="bias cell clock_buffer logic" PROCESS=P TEMP=T
 VDD=V VDDD=VD RES=R CAP=R`` with the values of its line, and ``BLOCK_FLAGS="-D
-gate_load=37f"`` for the cell, which is the extracted gate line of the drawn array (28.6 to
-29.3 fF) plus 8 fF from the cells to its edge. The decode inputs of the cell bench and the
+gate_load=37f"`` for the cell: the largest extracted gate line of the first drawn array (29.3
+fF) plus 8 fF from the cells to its edge. The present array's lines carry 27.1 to 28.8 fF, so
+37 fF is the heavier load; these runs were not repeated at 36.8 fF. The decode inputs of the cell bench and the
 decoder of the logic bench run from vddd, so the last two lines put 0.24 V of gate drive
 difference across the cell's OAI21.
 

@@ -81,12 +81,24 @@ changes.
 Whole-DAC drift on the extracted array
 --------------------------------------
 
-With the extracted array the function bench reads 0.88 to 1.01 LSB and ramp segment 1 0.518 LSB,
-against 0.028 LSB on the schematic array. The settled codes drift through the record, and at
-slow_cold outp + outn jumps by 3.6 mV at the first full-scale step and keeps moving. Giving each
-output finger its drawn junction share did not change the function figure (0.95 LSB at tt), so
-the junction lumping is not the cause. The cause in the extracted wiring is still open, and both
-rows stand in ``signoff/pending``.
+With the first drawn array the function bench read 0.88 to 1.01 LSB and ramp segment 1 0.518
+LSB, against 0.028 LSB on the schematic array. The settled codes drifted through the record, and
+at slow_cold outp + outn jumped by 3.6 mV at the first full-scale step and kept moving. Giving
+each output finger its drawn junction share did not change the function figure (0.95 LSB at tt).
+
+Cause: vbp and vbc ran on Metal3 across every gate channel, where gp runs on Metal2 right under
+them and gn on Metal5 two levels above. The extraction put 42.5 fF of gp and 14.1 fF of gn on
+vbp, and 128 fF of gp and 21 fF of gn on vbc. A full-scale step thus pushed 34 fC into vbp and
+128 fC into vbc; with the scratch deck saving both lines, vbp moved 0.9 mV (about 1% of full
+scale through the units' gm) and vbc 16 mV, and the 37 pF of unit gates on vbp took hundreds of
+nanoseconds to recover. The same deck with every gate-to-bias capacitance moved to vdd read
+0.024 LSB at tt.
+
+Fix: the bias lines no longer cross a gate channel. Each quad column has its own vbp and vbc
+spines on Metal2 in a 2.4 um channel at its left, joined by Metal3 buses over the top ring, above
+the ends of the gate tracks. gp minus gn onto vbp is now -1.0 fF over all 65 cells and -0.65 fF
+onto vbc, and the function bench reads 0.029 / 0.021 / 0.035 LSB at slow_cold / tt / fast_hot on
+the extracted array (single signoff sim runs). The array grew from 410.6 um to 429.6 um in width.
 
 Code tables skipping periods
 ----------------------------
@@ -124,7 +136,7 @@ The first driver (0.5 um pull-down, 0.4 um pull-up) was sized for 10 fF of gate 
 it gave 82 mV of tail excursion and 223 ps more delay at slow_cold. Its four devices are now
 1.2 um wide, which gives 30 mV and 81 ps more delay, and the pull-up is still about half as
 strong as the pull-down, so the gates still cross low. The drawn array gives every gate line
-28.6 to 29.3 fF, so the delay spread from the loads is under 2 ps.
+27.1 to 28.8 fF, which moves the delay by 3.0 ps at tt and 4.5 ps at slow_cold.
 
 Lower gate swing rejected
 -------------------------
