@@ -25,7 +25,7 @@ the update edge, so the latency is half a period.
 ## Results
 
 The unit array of sources, cascodes and switch pairs is drawn in Magic (`layout/array.tcl`),
-clean in DRC and LVS, 410.6 um by 163.6 um (67,191 um2, `signoff run signoff/array.toml`).
+clean in DRC and LVS, 429.6 um by 163.6 um (70,306 um2, `signoff run signoff/array.toml`).
 Every row whose deck holds the array simulates the netlist that signoff extracts from that
 layout, labelled *extracted array* below; the other blocks are schematics with estimated wire
 loads. The figures come from single `signoff sim` runs of this state (one bench, one corner;
@@ -38,17 +38,16 @@ linearity with two seeds), not yet from a whole CI run.
 | settling | 10 ns | 8.03 / 7.26 / 7.01 ns | slow_cold / tt / fast_hot | extracted array |
 | kick (budget 20 mV) | | 4.7 / 2.5 / 1.1 mV | slow_cold / tt / fast_hot | extracted array |
 | glitch (stretch) | 2 pV s | 0.109 / 0.157 / 0.173 pV s; tail excursion 25.1 / 20.1 / 21.0 mV | slow_cold / tt / fast_hot | extracted array |
-| function | 0.5 LSB | **1.01 / 0.95 / 0.88 LSB, missed** (0.028 LSB at tt with the schematic array) | slow_cold / tt / fast_hot | extracted array |
-| ramp | 0.5 LSB | **0.518 LSB in segment 1, missed** | tt | extracted array |
+| function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array |
+| ramp | 0.5 LSB | 0.011 / 0.019 / 0.026 / 0.019 LSB in segments 1 to 4 | tt | extracted array |
 | sine (stretch) | 45 dBc | 50.7 dBc | tt | extracted array |
 | power | 3 mW | 1.501 mW | tt | extracted array |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
 | sfdr, agreement, flow rows | | not built yet | | pending |
 
-On the extracted array the settled codes of the whole-DAC transients drift through the record
-(code 0 reads 0.72 LSB apart at its two visits in the function bench), which the schematic array
-does not show. The function and ramp rows are therefore listed in `signoff/pending` with these
-figures until the cause in the extracted wiring is found. The extracted netlist also gives the
+The first drawn array ran vbp and vbc across the gate channels, and the gate lines' unequal
+coupling onto them moved the settled codes by up to 1 LSB; the bias lines now stay clear of every
+channel (`doc/failures.rst`). The extracted netlist also gives the
 whole Metal1 area of outp and outn as the junction of one device each, which makes settling read
 about 1.7 ns long at tt (`doc/failures.rst`).
 
