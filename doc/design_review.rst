@@ -172,8 +172,8 @@ Review of the first cut
      - Nodesets in the whole-DAC harness hold vbp and vbc near their tt values and every cell
        latch in its off state, as reset leaves code 0, while the operating point is found. They
        are released before it is final, and the first two periods are still dropped.
-     - run logs of settling, glitch and function at slow_cold with neither "source stepping
-       failed" nor "Transient op started" (scratch runs); every whole-DAC run of CI
+     - no whole-DAC run log at any corner of the CI run of commit ad617e3 (settling, glitch,
+       function, ramp, sine, power) holds "source stepping failed" or "Transient op"
    * - C3
      - minor
      - After the full-scale step the first ramp codes err by 0.014 LSB for about ten periods,

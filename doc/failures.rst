@@ -156,16 +156,17 @@ goes to ground.
 Junction area of the outputs lumped on one device
 -------------------------------------------------
 
-In the netlist that the sign-off command extracts, one feedthrough dummy on outp (cell 58) and
-one on outn (cell 24) carry 224.8 um2 and 1898 um of source junction, which is the whole Metal1
-area and perimeter of the output net, while the other 528 fingers whose source and drain are one
-net carry none. Magic's ext2spice falls back to the node's total area of the first resist class
-that overlaps the diffusion when a terminal has none of its own, and the kit's rules define no
-class for pdiff. About 0.22 pF then hangs between each output and one cell's tail. A scratch
-comparison at tt (the same extracted netlist, once with each finger's drawn share) read
-settling at 7.26 ns against 5.60 ns and the glitch impulse at 0.165 pV s in both. The sign-off
-figures keep the extraction as it is, which errs long on settling, and the case stands in
-``signoff/pending`` as a tool item.
+In the netlist that the sign-off command extracts, one feedthrough dummy on outp and one on outn
+(cells 58 and 24 in the first drawn array, 16 and 57 in the present one) carry 224.8 um2 and
+1898 um of source junction, which is the whole Metal1 area and perimeter of the output net,
+while the other 528 fingers whose source and drain are one net carry none. Magic's ext2spice
+falls back to the node's total area of the first resist class that overlaps the diffusion when a
+terminal has none of its own, and the kit's rules define no class for pdiff. About 0.22 pF then
+hangs between each output and one cell's tail. A scratch comparison at tt on the first drawn
+array (the same extracted netlist, once with each finger's drawn share) read settling at 7.26 ns
+against 5.60 ns and the glitch impulse at 0.165 pV s in both. The sign-off figures keep the
+extraction as it is, which errs long on settling, and the case stands in ``signoff/pending`` as
+a tool item.
 
 Full scale in the analog configuration
 --------------------------------------

@@ -28,28 +28,31 @@ The unit array of sources, cascodes and switch pairs is drawn in Magic (`layout/
 clean in DRC and LVS, 429.6 um by 163.6 um (70,306 um2, `signoff run signoff/array.toml`).
 Every row whose deck holds the array simulates the netlist that signoff extracts from that
 layout, labelled *extracted array* below; the other blocks are schematics with estimated wire
-loads. The figures come from single `signoff sim` runs of this state (one bench, one corner;
-linearity with two seeds), not yet from a whole CI run.
+loads. The figures come from one whole `.ci/run` on a clean clone of commit ad617e3 (CI=true,
+empty HOME), which ended SIGNOFF OPEN for both configurations with exit 0.
 
 | Row | Specification | Figure | Corner | Source |
 |---|---|---|---|---|
 | full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array, schematic bias |
-| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | largest INL 0.083 / 0.064 LSB in two seeds | slow_cold / fast_hot | extracted array |
-| settling | 10 ns | 8.03 / 7.26 / 7.01 ns | slow_cold / tt / fast_hot | extracted array |
-| kick (budget 20 mV) | | 4.7 / 2.5 / 1.1 mV | slow_cold / tt / fast_hot | extracted array |
-| glitch (stretch) | 2 pV s | 0.109 / 0.157 / 0.173 pV s; tail excursion 25.1 / 20.1 / 21.0 mV | slow_cold / tt / fast_hot | extracted array |
+| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at every corner; largest INL 0.127 / 0.113 / 0.099 LSB, DNL 0.048 / 0.042 / 0.036 LSB | slow_cold / tt / fast_hot | extracted array |
+| monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array |
+| settling | 10 ns | 8.40 / 7.62 / 7.27 ns | slow_cold / tt / fast_hot | extracted array |
+| kick (budget 20 mV) | | 4.7 / 2.5 / 1.2 mV | slow_cold / tt / fast_hot | extracted array |
+| glitch (stretch) | 2 pV s | 0.147 / 0.202 / 0.220 pV s; tail excursion 23.4 / 18.9 / 19.6 mV | slow_cold / tt / fast_hot | extracted array |
 | function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array |
 | ramp | 0.5 LSB | 0.011 / 0.019 / 0.026 / 0.019 LSB in segments 1 to 4 | tt | extracted array |
-| sine (stretch) | 45 dBc | 50.7 dBc | tt | extracted array |
-| power | 3 mW | 1.501 mW | tt | extracted array |
+| sine (stretch) | 45 dBc | 54.1 dBc | tt | extracted array |
+| power | 3 mW | 1.497 mW | tt | extracted array |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
 | sfdr, agreement, flow rows | | not built yet | | pending |
 
-The first drawn array ran vbp and vbc across the gate channels, and the gate lines' unequal
-coupling onto them moved the settled codes by up to 1 LSB; the bias lines now stay clear of every
-channel (`doc/failures.rst`). The extracted netlist also gives the
-whole Metal1 area of outp and outn as the junction of one device each, which makes settling read
-about 1.7 ns long at tt (`doc/failures.rst`).
+No whole-DAC run log of that CI run shows a failed source stepping or ngspice's transient
+operating point. The first drawn array ran vbp and vbc across the gate channels, and the gate
+lines' unequal coupling onto them moved the settled codes by up to 1 LSB; the bias lines now stay
+clear of every channel (`doc/failures.rst`). The extracted netlist also gives the whole Metal1
+area of outp and outn as the junction of one device each, which made settling read about 1.7 ns
+long at tt in a scratch comparison on the first drawn array (`doc/failures.rst`, pending row
+extraction_junctions).
 
 ![Drawn unit array](doc/array.png)
 
@@ -59,22 +62,23 @@ switching order, its gradient figures and the vdd drop across the array in
 
 ### Bench run times
 
-One ngspice thread per run, with other runs on the machine, single `signoff sim` runs on the
-extracted array:
+One ngspice thread per run, eight runs side by side, from the file times of each run folder of
+the CI run above:
 
-| Bench | Simulated | Wall time per run |
-|---|---|---|
-| linearity | 256-code DC sweep, eight points per code, KLU | 81 s at slow_cold |
-| fullscale | 52-point DC sweep | 5 s |
-| settling | 182 ns, trapezoidal, KLU | 134 to 151 s |
-| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 210 to 360 s |
-| function | 362 ns, 15 codes | 249 to 288 s |
-| ramp | 1382 ns | 1050 s for segment 1 at tt |
-| sine | 702 ns | 565 s at tt |
-| power | 702 ns | 702 s at tt |
+| Bench | Simulated | Runs | Wall time per run | Plan's allowance | Core-minutes |
+|---|---|---|---|---|---|
+| linearity | 256-code DC sweep, eight points per code, KLU | 120 | 83 to 145 s | 15 s | 204 |
+| fullscale | 52-point DC sweep | 3 | 7 to 9 s | 10 s | 0.4 |
+| settling | 182 ns, trapezoidal, KLU | 3 | 126 to 144 s | 90 s | 6.9 |
+| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 3 | 225 to 257 s | 90 s | 12.1 |
+| function | 362 ns, 15 periods of 14 codes | 3 | 278 to 315 s | 6 min | 15.1 |
+| ramp | 1382 ns, one segment of 64 codes | 4 | 1090 to 1099 s | 13 min | 72.9 |
+| sine | 702 ns | 1 | 604 s | 8 min | 10.1 |
+| power | 702 ns | 1 | 612 s | 8 min | 10.2 |
 
-Linearity, settling, glitch, ramp, sine and power stay above the plan's allowances, so the
-whole CI run is expected to take about 45 minutes on eight cores against the 30-minute aim.
+Fullscale and function stay within the plan's allowances; the other benches do not. The whole
+`.ci/run` took 2923 s (49 minutes) on eight cores, over the 30-minute aim: linearity alone takes
+204 core-minutes against the plan's 15 s a run, and the ramp segments set the longest path.
 
 ## Running it
 
