@@ -46,7 +46,10 @@ empty HOME), which ended SIGNOFF OPEN for both configurations with exit 0.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
 | sfdr, agreement, flow rows | | not built yet | | pending |
 
-No whole-DAC run log of that CI run shows a failed source stepping or ngspice's transient
+That run's log names bias, clock_buffer, cell, sg13g2_buf_1 and sg13g2_buf_4 as "simulated
+from the SPICE netlist, with no layout extracted", and not the array; every deck's cells.spice
+holds the array from `build/signoff/boxsteer/netlists/array.spice`, headed "array, extracted by
+Magic". No whole-DAC run log of that CI run shows a failed source stepping or ngspice's transient
 operating point. The first drawn array ran vbp and vbc across the gate channels, and the gate
 lines' unequal coupling onto them moved the settled codes by up to 1 LSB; the bias lines now stay
 clear of every channel (`doc/failures.rst`). The extracted netlist also gives the whole Metal1
