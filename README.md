@@ -81,7 +81,10 @@ the CI run above:
 
 Fullscale and function stay within the plan's allowances; the other benches do not. The whole
 `.ci/run` took 2923 s (49 minutes) on eight cores, over the 30-minute aim: linearity alone takes
-204 core-minutes against the plan's 15 s a run, and the ramp segments set the longest path.
+204 core-minutes against the plan's 15 s a run, and the ramp segments set the longest path. A
+second `.ci/run` on a clean clone of commit 8949aba, which changes only documents and the text
+of one pending row, gave the same figures in 3856 s (64 minutes), with every run 25 to 45%
+longer on the same machine.
 
 ## Running it
 
