@@ -235,8 +235,8 @@ Second round: the drawn array
      - Every gate line runs the same length to the array edge, on alternating Metal2 and Metal5
        tracks with vdd stubs for equal neighbours, so the extracted lines carry 27.1 to 28.8 fF.
        The 50 um from the cells to the edge stays an estimate of 8 fF in ``spice/top.py``.
-     - ``benches/blocks/cell.sp`` at 35.1 and 36.8 fF: 4.0 ps at tt, 6.6 ps at slow_cold and
-       2.9 ps at fast_hot over every decode path and both loads
+     - ``benches/blocks/cell.sp`` (schematic, make blocks) at 35.1 and 36.8 fF: 4.0 ps at tt,
+       6.6 ps at slow_cold and 2.9 ps at fast_hot over every decode path and both loads
    * - R17
      - minor
      - Point-symmetric pairs of equal radius double a quadratic error.

@@ -136,7 +136,8 @@ The first driver (0.5 um pull-down, 0.4 um pull-up) was sized for 10 fF of gate 
 it gave 82 mV of tail excursion and 223 ps more delay at slow_cold. Its four devices are now
 1.2 um wide, which gives 30 mV and 81 ps more delay, and the pull-up is still about half as
 strong as the pull-down, so the gates still cross low. The drawn array gives every gate line
-27.1 to 28.8 fF, which moves the delay by 3.0 ps at tt and 4.5 ps at slow_cold.
+27.1 to 28.8 fF, which moves the delay by 3.0 ps at tt and 4.5 ps at slow_cold (cell bench on
+the schematic cell at 35.1 and 36.8 fF, make blocks).
 
 Lower gate swing rejected
 -------------------------

@@ -531,7 +531,7 @@ tag vss metal1 [expr {$left + $tile_width / 2}] $ring_bottom
 # Two vbp and two vbc lines on metal3 along every row of each quad column, fed from metal2 spines
 # left of the column and joined by metal3 buses over the top ring. No bias line crosses a gate
 # channel: gp on metal2 and gn on metal5 crossing metal3 put 28 fF more of gp than of gn on vbp,
-# and a full-scale step moved vbp by 0.9 mV and the output by 2 LSB.
+# and a full-scale step moved vbp by 0.9 mV and the settled codes by up to 1 LSB.
 set bias_buses [dict create vbp [expr {$top - 3.0}] vbc [expr {$top - 5.0}]]
 set bias_spines [dict create vbp -0.7 vbc [expr {0.7 - $bias_channel}]]
 set bias_heights [dict create vbp [list $vbp_y [expr {$quad_height - $vbp_y}]] \
