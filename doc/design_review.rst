@@ -49,7 +49,8 @@ run that now covers it. A finding whose part is not built yet says so, and its r
        capacitance-only extraction hides the vdd drop.
      - Layout key and an analog configuration once the array is drawn. The drop is computed from
        the drawn widths.
-     - not built yet (drawn array pending)
+     - ``signoff run signoff/array.toml`` (DRC, LVS, extraction, full scale); the vdd drop in
+       the error budget
    * - R6
      - minor
      - Subtracting an ideal step at the clock edge leaves 2.6 pV s before any glitch.
@@ -87,8 +88,10 @@ run that now covers it. A finding whose part is not built yet says so, and its r
      - minor
      - The decoder-to-cell path is a half-period path; timed over a whole period, setup passes a
        decoder that misses the falling edge.
-     - The SDC times the decoder outputs against the falling edge.
-     - not built yet (flow pending)
+     - The SDC times the decoder outputs against the falling edge, with 1.0 ns for the cells'
+       decode and latch setup.
+     - ``flow_setup``: the decoder outputs settle 1.29 ns after the rising edge at the slow
+       corner, 7.71 ns ahead of the falling-edge limit (``make flow-bench``)
 
 Second review
 -------------
@@ -119,7 +122,9 @@ Second review
      - Setup and hold of d are specified at the pins, with hold of zero or less. The flow's SDC
        adds the clock buffer's delay at each corner to the input constraints, so the flow
        delays d as needed.
-     - not built yet (the flow; the rule stands in ``signoff/pending``)
+     - ``flow_hold``: the SDC takes -0.170 ns as the least input delay of d and rst_n, and the
+       flow's hold repair adds two delay cells on each d bit; hold at the pins is -0.25 ns at
+       the fast corner (``make flow-bench``)
 
 Architecture changes
 --------------------
@@ -177,10 +182,17 @@ Review of the first cut
    * - C3
      - minor
      - After the full-scale step the first ramp codes err by 0.014 LSB for about ten periods,
-       most likely the bias lines recovering.
-     - Not built yet. The kick and recovery of vbp and vbc are measured with the model, which
-       must carry the memory or the lines are made stiffer.
-     - not built yet (model pending)
+       most likely the bias lines recovering. On the drawn array the first settled code after a
+       0 to 255 step errs by -0.036 to -0.040 LSB and recovers in 370 to 490 ns, because each
+       cell's gn line couples about 16 aF more onto vbp than its gp line (1.02 fF net), which
+       moves vbp by about 33 uV in the direction of the step.
+     - The model carries the memory as a gain error of -281 to -310 ppm for each full-scale
+       step, with the step's sign, that decays with the measured time constant. It moves the
+       model's SFDR at bin 49 by less than 0.01 dB, so the lines are left as drawn. Equal gp and
+       gn coupling onto vbp would remove it.
+     - ``make dynamics`` (``benches/memory.sp``, 60 periods of code 255 on the extracted array
+       at three corners), which writes ``boxsteer/dynamics.csv``; ``tests/test_model.py``
+       (known memory and its decay)
    * - C4
      - minor
      - The block benches named the kit's model libraries by an absolute path.

@@ -96,6 +96,16 @@ make main    # typical ramp in four segments and the sine, plot in doc/main.png
 make test    # measurement tests, logic bench and reset bench
 ```
 
+Longer runs are make targets whose results are committed:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make flow-bench` | the stock OpenROAD flow on the register and decoder, about a minute | slack and violations |
+| `make dynamics` | the 60-period full-scale step on the extracted array at three corners, about 15 minutes | `boxsteer/dynamics.csv` |
+| `make model-budget` | the model's block simulations at fast_hot, 1.08 V, seed 1, against the block budgets | pass or the missed budget |
+| `make datasheet RUN=folder` | reads a `signoff run` folder | the plots and electrical table of `doc/datasheet.rst` |
+| `make blocks` | block benches at one corner (`mk/blocks.mk`) | results on the terminal |
+
 `signoff` is the project's sign-off tool and a tool the project needs. `signoff run
 signoff/boxsteer.toml` runs every bench at its corners and mismatch samples, the planted faults
 and the pending list; `signoff run signoff/array.toml` judges the drawn array alone (DRC, LVS,
@@ -123,14 +133,16 @@ stand in `signoff/pending`, the run ends with SIGNOFF OPEN.
 | capture edge | rising edge of clk |
 | update edge | falling edge of clk; every settling and glitch figure is timed from it |
 | latency | half a period |
-| d hold after the rising edge of clk | 0 ns or less |
-| d setup before the rising edge of clk | set by the flow's timing of the register; the benches change d 9 ns ahead |
+| d setup before the rising edge of clk | 3.0 ns; the routed register needs 1.24 ns at the slow corner |
+| d hold after the rising edge of clk | 0 ns or less; the routed register needs -0.25 ns at the fast corner |
+| rst_n release before the rising edge of clk | 3.0 ns; the routed register needs 0.91 ns |
 
 The register's clock passes through the clock buffer, whose clkr output follows the pin by
-89 to 170 ps over the corners (`benches/blocks/clock_buffer.sp`). The hold of 0 ns or less at
-the pins therefore needs the flow's SDC to add that delay to the input constraints of d, so
-the flow delays d as needed. The flow is not built yet, and the rule stands in
-`signoff/pending`.
+89 to 170 ps over the corners (`benches/blocks/clock_buffer.sp`). The flow's SDC
+(`flow/boxsteer_logic.sdc`) adds that delay to the input constraints of d and rst_n, and the
+flow's hold repair delays d until hold at the pins is met. The figures come from the routed
+register and decoder of the flow run of 2026-12-23 21:29 UTC on commit cb1d630 with `flow/`
+uncommitted (`make flow-bench`, slow and fast Liberty corners, 5% derate, OpenRCX extraction).
 
 ## Layout of the repository
 
@@ -141,7 +153,8 @@ the flow delays d as needed. The flow is not built yet, and the rule stands in
 | `spice/` | array, load, logic netlist and top; array.spice and top.spice are written by their generators |
 | `rtl/` | input register, thermometer decoder and the d_cosim wrapper |
 | `benches/` | sign-off decks, the whole-DAC harness, block benches, logic and reset benches |
-| `boxsteer/` | measurements behind the post steps, and the plot |
+| `boxsteer/` | measurements behind the post steps, the model and its benches, the plots |
+| `flow/` | OpenROAD flow of the register and decoder: configuration, SDC, report |
 | `tests/` | measurement tests and planted faults |
 | `signoff/` | configuration, locked limits copy and pending list |
 | `doc/` | error budget, design review and design failures |
