@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -6,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasurementError
-from .model import CELLS, MSB_CELLS, UNITS, Side, load_curve, steered
+from .model import CELLS, UNITS, Side, load_curve, steered
+from .post import environment
 from .record import read_record, require
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,13 +20,6 @@ NOISE_STOP = 25e6  # Nyquist at 50 MS/s
 # Newton guesses by process, from the first runs at each corner: vdd - vbp, vdd - vbc,
 # and the tails with the outputs held at 0 V
 GUESSES = {"ss": (0.61, 0.84, 0.56), "tt": (0.56, 0.82, 0.46), "ff": (0.47, 0.77, 0.32)}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 # EXTRACTED OUTPUT WIRING

@@ -7,6 +7,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import blocks, measure, model, post
+from .dynamics import for_corner
 from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,7 +111,7 @@ def electrical_table(values, specs, run):
         if name in values:
             cells += [number(value) for value in row_summary(values[name])]
         else:
-            cells += ["not run", "", ""]
+            cells += ["no value", "", ""]
         cells += [spec.get("unit", ""), SOURCES.get(name, "")]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
@@ -123,17 +124,43 @@ def figure():
     return Figure(figsize=SIZE, dpi=DPI)
 
 
-def worst_linearity(spec):
-    worst = None
+def linearity_results(spec, missing=()):
+    """Every linearity run of the folder; a run named in missing may lack its record,
+    and any other gap fails."""
+    results = []
     for folder in run_folders(spec, "linearity"):
-        result = post.sweep_linearity(folder / "linearity.dat")
+        if folder.name in missing and not (folder / "linearity.dat").exists():
+            continue
+        results.append((folder, post.sweep_linearity(folder / "linearity.dat")))
+    return results
+
+
+def linearity_text(results):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Seeds",
+             "     - Within INL 1.0 and DNL 0.5 LSB", "     - Largest INL (LSB)",
+             "     - Largest DNL (LSB)", "     - Monotonic"]
+    for corner in CORNERS:
+        chosen = [result for folder, result in results if corner_of(folder) == corner]
+        if not chosen:
+            raise MeasurementError(f"no linearity run at {corner}")
+        within = sum(r.inl_max <= post.INL_LIMIT and r.dnl_max <= post.DNL_LIMIT for r in chosen)
+        lines += [f"   * - {corner}", f"     - {len(chosen)}", f"     - {within}",
+                  f"     - {max(r.inl_max for r in chosen):.3f}",
+                  f"     - {max(r.dnl_max for r in chosen):.3f}",
+                  f"     - {sum(r.monotonic for r in chosen)}"]
+    return "\n".join(lines) + "\n"
+
+
+def worst_linearity(results):
+    worst = None
+    for folder, result in results:
         if worst is None or result.inl_max > worst[1].inl_max:
             worst = (folder, result)
     return worst
 
 
-def draw_linearity(out, spec):
-    folder, result = worst_linearity(spec)
+def draw_linearity(out, results):
+    folder, result = worst_linearity(results)
     plot = figure()
     inl, dnl = plot.add_subplot(2, 1, 1), plot.add_subplot(2, 1, 2)
     inl.plot(result.codes, result.inl, linewidth=0.8)
@@ -172,7 +199,6 @@ def draw_transients(out, spec, bench, before, after, span):
 def model_run(folder):
     positive = blocks.side_from_record(folder / "side_p.dat", "p", "vloadp")
     negative = blocks.side_from_record(folder / "side_n.dat", "n", "vloadn")
-    from .dynamics import for_corner
     terms = for_corner(corner_of(folder), blocks.time_constant(folder / "impedance.dat"))
     return model.static_output(positive, negative), terms
 
@@ -222,15 +248,17 @@ def draw_spectrum(out, spec):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m boxsteer.datasheet RUN_SPEC_FOLDER OUT_FOLDER RUN_NAME",
-              file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: python3 -m boxsteer.datasheet RUN_SPEC_FOLDER OUT_FOLDER RUN_NAME "
+              "[MISSING_LINEARITY_RUN...]", file=sys.stderr)
         return 2
-    spec, out, run = Path(argv[0]), Path(argv[1]), argv[2]
+    spec, out, run, missing = Path(argv[0]), Path(argv[1]), argv[2], set(argv[3:])
     try:
         values = read_values(spec)
         table = electrical_table(values, limits(ROOT / "signoff" / "boxsteer.limits.toml"), run)
-        worst = draw_linearity(out / "datasheet_linearity.png", spec)
+        results = linearity_results(spec, missing)
+        table += "\n.. Linearity of every seed with a record\n\n" + linearity_text(results)
+        worst = draw_linearity(out / "datasheet_linearity.png", results)
         draw_transients(out / "datasheet_step.png", spec, "settling", 0, measure.FULL_CODE, 12e-9)
         draw_transients(out / "datasheet_glitch.png", spec, "glitch", 127, 128, 8e-9)
         spectrum = draw_spectrum(out / "datasheet_spectrum.png", spec)

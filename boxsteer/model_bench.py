@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, dynamics, model
-from .measure import MeasurementError
 from .post import figure_text
 
 

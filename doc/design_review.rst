@@ -28,8 +28,10 @@ run that now covers it. A finding whose part is not built yet says so, and its r
      - serious
      - Model and transistor INL drawn from different netlists act as independent samples, so
        agreement within 0.15 LSB fails most seeds.
-     - The agreement bench takes cell currents, Rout and the code sweep from one ngspice run.
-     - not built yet (``agreement`` pending)
+     - The agreement bench takes cell currents, the output conductance, the load curves and
+       the code sweep from one ngspice run of the extracted array.
+     - ``agreement``: largest difference 0.00043 LSB over 30 runs (CI run of commit 018be92);
+       ``tests/test_agreement.py``
    * - R3
      - serious
      - Timed from the capture edge, settling reads 15.1 ns, and a sample one period off reads the
@@ -41,8 +43,13 @@ run that now covers it. A finding whose part is not built yet says so, and its r
      - serious
      - The 256-code ramp takes 20 to 32 minutes in one run, and faults aimed at long rows rerun
        thousands of core-seconds.
-     - Ramp in four segments of 64 codes. Faults aimed at ``full_scale`` and ``logic_bench``.
-     - the first ``signoff run``, with bench times in the README
+     - Ramp in four segments of 64 codes. Faults aimed at ``full_scale``, ``logic_bench``, the
+       array's LVS and ``make model-budget``, which runs the model's block simulations at
+       fast_hot and seed 1 in about 5 s. A unit cascode drawn at 0.13 um left the unit at
+       38.8 Mohm there, inside its 20 Mohm budget, so the planted model fault is a unit source
+       drawn in a 36th of its area, which the budget check reads as 2.3% unit sigma.
+     - bench times in the README from the CI run of commit 018be92 (48 minutes, over the
+       30-minute aim); the three faults of the models configuration passed there in 43 s
    * - R5
      - serious
      - Rows that say extracted sit in a configuration that has no DRC, LVS or extraction, and a

@@ -176,3 +176,28 @@ The plan listed bias, unit and switch_pair with an empty layout in ``signoff/arr
 that the full-scale deck would find the bias. An analog row counts only when every block of its
 deck is extracted, so ``full_scale`` fails there with the bias on its schematic, although the
 figure is met (item ``full_scale/schematic``). It stays pending until the bias is drawn.
+
+Linearity sweep too slow on the extracted array
+-----------------------------------------------
+
+With eight points per code the DC sweep of the extracted array takes 83 to 145 s a run against
+an allowance of 15 s, and it runs 120 times. About 9,500 Newton iterations of roughly 10 ms each
+set the time, and a point where nothing changes still takes two. We tried two points per code
+with a gate shape that moves the turning-on switch first, the sparse solver (KLU keeps its pivot
+order on refactoring and met a zero pivot at the internal gate node of a unit source), itl2 = 200
+and the whole-DAC nodesets. In scratch runs at slow_cold and fast_hot (two seeds each, vdd
+1.08 V) every code agreed with the eight-point sweep within 0.12 uV in 44 to 53 s a run. In the
+CI run of commit 018be92 the 120 runs took 143 core-minutes against 204, but nine runs took
+150 to 445 s after falling back to gmin stepping, and fast_hot seed 38 was still running after
+13 minutes. The eight-point sweep, which converged directly in every seed of three earlier CI
+runs, is kept, and the allowance stays missed.
+
+Bias-line memory after a full-scale step
+----------------------------------------
+
+On the drawn array the first settled code after a 0 to 255 step errs by -0.036 to -0.040 LSB
+and recovers with a time constant of 370 to 490 ns (``make dynamics``). Each cell's gn line
+couples about 22 aF onto vbp and its gp line about 6 aF, 1.02 fF net over the array, which
+moves vbp by about 33 uV against 37 pF of unit gates in the direction of every step. The model
+carries it as a gain error, and it moves the model's SFDR by less than 0.01 dB, so the lines
+are left as drawn.

@@ -40,8 +40,9 @@ dynamics: all
 # Plots and the electrical table from a whole signoff run, by default the last one here.
 RUN ?= build/signoff/boxsteer
 RUN_NAME ?= signoff run of $(RUN)
+MISSING ?=
 
 .PHONY: datasheet
 
 datasheet:
-	$(PYTHON) -m boxsteer.datasheet $(RUN)/spec doc "$(RUN_NAME)"
+	$(PYTHON) -m boxsteer.datasheet $(RUN)/spec doc "$(RUN_NAME)" $(MISSING)

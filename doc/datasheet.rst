@@ -1,0 +1,282 @@
+boxsteer datasheet
+==================
+
+boxsteer is an 8-bit segmented current-steering DAC, hard IP on IHP SG13G2 with sg13_lv MOS.
+It converts a straight-binary code at up to 50 MS/s into a differential voltage across two
+on-chip rppd loads of 250 ohm, each loaded with 2 pF. Six unary MSBs steer 63 cells of four
+4 uA units and two binary LSBs steer cells of one and two units, so 255 units carry 1.020 mA.
+The INL is within 1 LSB untrimmed at 1.08 V from -40 to 125 C.
+
+Each of the 65 switched cells decodes its own row and column, samples the result in a clocked
+differential latch on the falling clock edge, and drives its PMOS switch pair with gates that
+cross low. Every cell therefore switches on the clock alone, with a delay that does not depend
+on its decode path.
+
+Block diagram
+-------------
+
+::
+
+   d[7:0] --> input register --> row/column thermometer --> 65 decode-latch-driver --> switch pairs --> outp/outn
+   (vddd)     (rising clk)       decoder (vddd)             cells (vdd, falling clk)        |                ^
+                                                                                          |                |
+   iref --> wide-swing cascode bias --> vbp, vbc --> 255 cascoded PMOS units --> tails       rppd 250 ohm + 2 pF
+   clk  --> clock buffer --> cells (falling edge) and register (rising edge)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - bias, array, cells and clock buffer
+   * - vddd
+     - supply
+     - register, decoder and line drivers
+   * - vss
+     - ground
+     - common ground and load return
+   * - iref
+     - input
+     - 10 uA drawn out of the pin by the reference
+   * - clk
+     - input
+     - sample clock; the rising edge captures d, the falling edge updates the output
+   * - rst_n
+     - input
+     - register reset to code 0, active low
+   * - d[7:0]
+     - input
+     - input code, straight binary
+   * - outp, outn
+     - output
+     - differential voltage across the loads, outp above outn for codes above mid-scale
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - clk frequency
+     -
+     - 50
+     - 50
+     - MHz
+   * - iref (source impedance 20 Mohm or more)
+     -
+     - 10
+     -
+     - uA
+   * - Load beyond the pins (next stage)
+     -
+     -
+     - 2
+     - pF
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is below with its limit and its least, typical and greatest
+figure over the three corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -40 C, fast_hot
+at 1.32 V and 125 C) and, where a row has mismatch samples, over its 40 or 10 seeds at 1.08 V.
+Typical is the median at tt. Rows marked *extracted array* simulate the netlist that signoff
+extracts from the drawn array, with the bias, cells and clock buffer as schematics with
+estimated wire loads. The table is written by ``make datasheet`` from the CI run of commit 018be92 (clean clone, CI=true, empty HOME). In
+that run the linearity sweep took two points per code and one of its 120 runs (fast_hot, seed
+38) did not finish in 30 minutes, so linearity, monotonic and dnl_quarter have no row value
+there and the configuration ended SIGNOFF FAIL. The eight-point sweep is back, and the CI run
+of commit ad617e3 gave the same largest INL and DNL at every corner with it, 40 of 40 seeds
+within the limits and monotonic at each corner.
+
+.. include:: datasheet_table.rst
+
+For the rows with seeds the table gives the share of seeds within the limit (linearity,
+dnl_quarter), the flag of each seed (monotonic) or the figure of each seed (sfdr, agreement).
+The INL and DNL behind them, from the same run:
+
+The per-seed table at the end of the generated table above gives them (119 runs of commit
+018be92, every seed with a record). The worst INL is 0.127 LSB at slow_cold, seed 7, plotted
+below.
+
+Model
+-----
+
+The model (``boxsteer/model.py``) computes outp - outn at every code from the 65 cell
+currents, each cell's output conductance and the two load curves, which the ``model`` bench
+takes from block simulations of the bias, units and switch pairs at each corner and seed. Its
+dynamic terms are the update-edge delay, one output pole from the small-signal impedance of the
+outputs with the extracted wiring capacitance, the wrong-way kick of each switching cell and the
+bias-line memory, the last three from ``make dynamics`` on the extracted array
+(``boxsteer/dynamics.csv``). SFDR is taken over the first Nyquist zone of the modelled waveform
+for a 1024-sample record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - SFDR at bin 49, 40 seeds (dBc)
+     - 65.71 to 65.80
+     - 65.71 to 65.79
+     - 65.72 to 65.79
+   * - model INL, largest of 40 seeds (LSB)
+     - 0.140
+     - 0.121
+     - 0.102
+   * - model DNL, largest of 40 seeds (LSB)
+     - 0.062
+     - 0.054
+     - 0.046
+   * - sigma of the MSB cell currents (%)
+     - 0.21 to 0.31
+     - 0.18 to 0.27
+     - 0.16 to 0.23
+   * - unit output resistance, alone (Mohm)
+     - 122 to 139
+     - 140 to 148
+     - 65 to 79
+   * - cell output resistance per unit, with its switch (Mohm)
+     - 1657 to 1821
+     - 2879 to 3123
+     - 667 to 743
+   * - output time constant (ns)
+     - 0.95
+     - 0.87
+     - 0.82
+   * - bias-line memory, gain error after a 0 to 255 step (ppm)
+     - -310
+     - -296
+     - -281
+   * - its recovery time constant (ns)
+     - 373
+     - 420
+     - 488
+
+All at 1.08 V, from the ``model`` runs of the same CI run; the last two rows come from
+``make dynamics``.
+
+The SFDR of an ideal 8-bit DAC on the same record is 65.76 dBc, so the model's SFDR is set by
+the codes themselves, not by the cells. The ``agreement`` bench compares the model with the
+transistors in one ngspice run of the extracted array, and the largest INL difference over
+every code is 0.00016 / 0.00012 / 0.00043 LSB at slow_cold / tt / fast_hot (10 seeds each),
+against the specification's 0.15 LSB.
+
+Noise
+-----
+
+The integrated thermal and flicker noise of the array, bias and loads from 1 kHz to 25 MHz is
+21.7 to 21.8 / 22.0 to 22.1 / 22.7 to 22.8 uV rms on outp - outn at slow_cold / tt / fast_hot
+(1.08 V), which puts a full-scale sine 77.2 to 79.2 dB above it. This is an estimate: it comes
+from ``.noise`` at a static mid-scale code, because ngspice has no periodic noise analysis and
+its devices are silent in transient, so the switching cells and the clock add nothing to it.
+
+Timing at the pins
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - capture edge
+     - rising edge of clk
+   * - update edge
+     - falling edge of clk; settling and glitch are timed from it
+   * - latency
+     - half a period, from the capture edge to the update edge
+   * - d setup before the rising edge of clk
+     - 3.0 ns (the routed register needs 1.24 ns at the slow corner)
+   * - d hold after the rising edge of clk
+     - 0 ns (the routed register needs -0.25 ns at the fast corner)
+   * - rst_n release before the rising edge of clk
+     - 3.0 ns (the routed register needs 0.91 ns)
+   * - update edge to the output's 50% crossing, full-scale step
+     - 1.37 / 1.01 / 0.80 ns at slow_cold / tt / fast_hot (extracted array, ``make dynamics``)
+
+Setup, hold and recovery come from the routed register and decoder (``make flow-bench``, slow
+and fast Liberty corners with a 5% derate). The flow's SDC adds the clock buffer's 89 to 170 ps
+to the input constraints of d and rst_n, and its hold repair delays d. The cells have no reset,
+so the output is defined two clock edges after power-up or after rst_n is released.
+
+Power-up
+--------
+
+With the 10 uA reference drawing from the start, the output at code 255 settles within
+0.5 LSB 1.92 / 2.95 / 3.53 us after vdd reaches its final value, at slow_cold / tt / fast_hot
+(``make blocks BLOCK_BENCHES=powerup``, schematic array and bias). The bias lines charge the
+unit gates through the replica, and the slow part is the bias-line time constant of 390 to
+540 ns. Allow 4 us after vdd is valid before the first conversion. A reference that starts
+later adds its own start-up time. The extracted array added 50 ns at tt in one scratch run.
+
+Area
+----
+
+The drawn unit array with its switch pairs and dummy ring is 429.6 um by 163.6 um, 70,306 um2
+(``signoff run signoff/array.toml``). The bias, cells, clock buffer and loads are not drawn yet,
+and the routed register and decoder occupy a 96 um square die in the flow.
+
+Plots
+-----
+
+.. image:: datasheet_linearity.png
+
+INL and DNL of the worst seed at its corner, extracted array.
+
+.. image:: datasheet_step.png
+
+Full-scale step at the three corners, extracted array.
+
+.. image:: datasheet_glitch.png
+
+Mid-scale transition from code 127 to 128, extracted array.
+
+.. image:: datasheet_spectrum.png
+
+Model spectrum of the full-scale tone at bin 49 for the seed and corner with the lowest model
+SFDR, and SFDR against tone frequency for the same cells.
+
+.. image:: array.png
+
+The drawn array.
+
+Open items
+----------
+
+- The bias, cells, clock buffer and loads are schematics with estimated wire loads. Full
+  scale on the extracted array counts in the array's own configuration only once the bias is
+  drawn (``signoff/pending``).
+- The extracted netlist lumps the output's Metal1 junction on one device per side, which makes
+  settling read long (``signoff/pending``, tool item).
+- The rppd loads leave 225 to 275 ohm at two crossings (224.1 and 279.2 ohm).
+- The model's kick of a cell turning off is taken equal and opposite to the kick of one turning
+  on at every corner; a 255 to 0 step was run at tt only (0.0781 against 0.0818 pV s).
+- Linearity, settling, glitch, ramp, sine, power and agreement exceed the plan's per-run time
+  allowances, and the whole CI run takes 48 minutes against its 30-minute aim.
