@@ -102,39 +102,34 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every row of the specification is below with its limit and its least, typical and greatest
-figure over the three corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -40 C, fast_hot
-at 1.32 V and 125 C) and, where a row has mismatch samples, over its 40 or 10 seeds at 1.08 V.
-Typical is the median at tt. Rows marked *extracted array* simulate the netlist that signoff
-extracts from the drawn array, with the bias, cells and clock buffer as schematics with
-estimated wire loads. The table is written by ``make datasheet`` from the CI run of commit 018be92 (clean clone, CI=true, empty HOME). In
-that run the linearity sweep took two points per code and one of its 120 runs (fast_hot, seed
-38) did not finish in 30 minutes, so linearity, monotonic and dnl_quarter have no row value
-there and the configuration ended SIGNOFF FAIL. The eight-point sweep is back, and the CI run
-of commit ad617e3 gave the same largest INL and DNL at every corner with it, 40 of 40 seeds
-within the limits and monotonic at each corner.
+The table holds every row of the specification with its limit and its least, typical and
+greatest figure over the three corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -40 C,
+fast_hot at 1.32 V and 125 C) and, where a row has mismatch samples, over its 40 or 10 seeds
+at 1.08 V. Typical is the median at tt. Rows marked *extracted array* simulate the netlist that
+signoff extracts from the drawn array, with the bias, cells and clock buffer as schematics with
+estimated wire loads. ``make datasheet`` writes the table from the CI run of commit 018be92
+(clean clone, CI=true, empty HOME).
+
+In that run the linearity sweep took two points per code, and one of its 120 runs (fast_hot,
+seed 38) did not finish in 30 minutes, so linearity, monotonic and dnl_quarter have no row value
+there and the configuration ended SIGNOFF FAIL. The eight-point sweep is back. The per-seed
+table under the row table gives the INL and DNL of the 119 runs with a record. The CI run of
+commit ad617e3 gave the same largest INL and DNL at every corner with the eight-point sweep,
+with 40 of 40 seeds within the limits and monotonic at each corner. The worst INL is 0.127 LSB
+at slow_cold, seed 7, plotted below.
 
 .. include:: datasheet_table.rst
-
-For the rows with seeds the table gives the share of seeds within the limit (linearity,
-dnl_quarter), the flag of each seed (monotonic) or the figure of each seed (sfdr, agreement).
-The INL and DNL behind them, from the same run:
-
-The per-seed table at the end of the generated table above gives them (119 runs of commit
-018be92, every seed with a record). The worst INL is 0.127 LSB at slow_cold, seed 7, plotted
-below.
 
 Model
 -----
 
 The model (``boxsteer/model.py``) computes outp - outn at every code from the 65 cell
-currents, each cell's output conductance and the two load curves, which the ``model`` bench
-takes from block simulations of the bias, units and switch pairs at each corner and seed. Its
-dynamic terms are the update-edge delay, one output pole from the small-signal impedance of the
-outputs with the extracted wiring capacitance, the wrong-way kick of each switching cell and the
-bias-line memory, the last three from ``make dynamics`` on the extracted array
-(``boxsteer/dynamics.csv``). SFDR is taken over the first Nyquist zone of the modelled waveform
-for a 1024-sample record.
+currents, each cell's output conductance and the two load curves. The ``model`` bench takes
+them from block simulations of the bias, units and switch pairs at each corner and seed, with
+one output pole from the small-signal impedance of the outputs and the extracted wiring
+capacitance. The update-edge delay, the wrong-way kick of each switching cell and the bias-line
+memory come from ``make dynamics`` on the extracted array (``boxsteer/dynamics.csv``). SFDR is
+taken over the first Nyquist zone of the modelled waveform for a 1024-sample record.
 
 .. list-table::
    :header-rows: 1
