@@ -4,13 +4,11 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, model
+from .blocks import HOLD
 from .measure import FULL_CODE, MeasurementError, inl_dnl, integer_codes
 from .model import CELLS, UNITS, Side
 from .post import figure_text
 from .record import read_record, require
-
-HOLD = 0.128  # V, both outputs while the cell currents are read
-
 
 # RECORDS OF THE ONE RUN
 
@@ -54,21 +52,23 @@ def transistor_output(path):
 
 # COMPARISON
 
-def model_output(currents, conductance, load_p, load_n):
-    """The model's outp - outn from the measured cells; the array's conductance is
-    shared out by units, and both sides see the same cells."""
-    per_cell = conductance * UNITS / np.sum(UNITS)
-    positive = Side(currents, per_cell, HOLD, load_p)
-    negative = Side(currents, per_cell, HOLD, load_n)
-    return model.static_output(positive, negative)
-
-
-def compare(folder):
+def sides(folder):
+    """Both outputs of the model from the run's cell currents, output conductance and
+    loads; the array's conductance is shared out by units, and both sides see the
+    same cells."""
     folder = Path(folder)
     currents = cell_currents(folder / "cells.dat")
     conductance = total_conductance(folder / "conductance.dat")
     load_p, load_n = loads(folder / "loads.dat")
-    modelled = inl_dnl(np.arange(FULL_CODE + 1), model_output(currents, conductance, load_p, load_n))
+    per_cell = conductance * UNITS / np.sum(UNITS)
+    return Side(currents, per_cell, HOLD, load_p), Side(currents, per_cell, HOLD, load_n)
+
+
+def compare(folder):
+    folder = Path(folder)
+    positive, negative = sides(folder)
+    currents = positive.current
+    modelled = inl_dnl(np.arange(FULL_CODE + 1), model.static_output(positive, negative))
     measured = inl_dnl(np.arange(FULL_CODE + 1), transistor_output(folder / "codes.dat"))
     return {
         "inl_error_lsb": float(np.max(np.abs(modelled.inl - measured.inl))),
@@ -82,25 +82,31 @@ def compare(folder):
 
 # ONE RUN
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "agreement.sp"
+DECK = Path(__file__).resolve().parent.parent / "benches" / "static.sp"
+SWEEP_SWITCH = "set sweep_codes = 1"
 
 
-def deck_text(header, netlist, deck=DECK):
-    """The bench deck on the netlist that signoff gives, with its corner header."""
+def deck_text(header, netlist, deck=DECK, codes=True):
+    """The bench deck on the netlist that signoff gives, with its corner header and the
+    hold voltage; without codes it leaves out the code sweep."""
     lines = Path(deck).read_text().splitlines()
     body = "\n".join(lines[1:])
     array = ".include $ROOT/spice/array.spice"
     if array not in body:
         raise MeasurementError(f"{deck}: no include of the array to replace")
+    if body.count(SWEEP_SWITCH) != 1:
+        raise MeasurementError(f"{deck}: expected one line '{SWEEP_SWITCH}'")
+    if not codes:
+        body = body.replace(SWEEP_SWITCH, "set sweep_codes = 0")
     body = body.replace(array, f".include {netlist}").replace("$ROOT", str(blocks.ROOT))
-    return f"{lines[0]}\n.include {header}\n{body}\n"
+    return f"{lines[0]}\n.include {header}\n.param hold={HOLD}\n{body}\n"
 
 
-def simulate(folder):
+def simulate(folder, name="agreement", codes=True):
     header = blocks.environment("SIGNOFF_HEADER")
     netlist = blocks.environment("SIGNOFF_NETLIST")
     blocks.spiceinit(folder)
-    blocks.run_deck(deck_text(header, netlist), folder, "agreement")
+    blocks.run_deck(deck_text(header, netlist, codes=codes), folder, name)
 
 
 def main(argv=None):

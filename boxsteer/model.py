@@ -83,13 +83,19 @@ def load_curve(volts, amperes):
     return float(c1), float(c2)
 
 
-def static_output(positive, negative):
-    """outp - outn at every code."""
-    out = np.empty(CODES)
+def static_sides(positive, negative):
+    """outp and outn at every code."""
+    outp, outn = np.empty(CODES), np.empty(CODES)
     for code in range(CODES):
         on = steered(code)
-        out[code] = positive.voltage(on) - negative.voltage(~on)
-    return out
+        outp[code], outn[code] = positive.voltage(on), negative.voltage(~on)
+    return outp, outn
+
+
+def static_output(positive, negative):
+    """outp - outn at every code."""
+    outp, outn = static_sides(positive, negative)
+    return outp - outn
 
 
 def static_linearity(positive, negative):

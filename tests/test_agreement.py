@@ -79,12 +79,22 @@ def test_a_missing_cell_state_fails(tmp_path):
 
 
 def test_deck_takes_the_given_netlist(tmp_path):
-    deck = tmp_path / "agreement.sp"
-    deck.write_text("agreement\n.include $ROOT/spice/array.spice\n.include $ROOT/spice/load.spice\n.end\n")
+    deck = tmp_path / "static.sp"
+    deck.write_text("static\n.include $ROOT/spice/array.spice\n.include $ROOT/spice/load.spice\n"
+                    ".control\nset sweep_codes = 1\n.endc\n.end\n")
     text = agreement.deck_text("/run/header.spice", "/run/cells.spice", deck)
-    assert text.splitlines()[:3] == ["agreement", ".include /run/header.spice",
+    assert text.splitlines()[:4] == ["static", ".include /run/header.spice", ".param hold=0.128",
                                      ".include /run/cells.spice"]
     assert "$ROOT" not in text
-    deck.write_text("agreement\n.include other.spice\n.end\n")
+    assert "set sweep_codes = 1" in text
+    static = agreement.deck_text("/run/header.spice", "/run/cells.spice", deck, codes=False)
+    assert "set sweep_codes = 0" in static and "set sweep_codes = 1" not in static
+
+
+@pytest.mark.parametrize("body", [".include other.spice\n.control\nset sweep_codes = 1\n.endc\n",
+                                  ".include $ROOT/spice/array.spice\n.control\n.endc\n"])
+def test_deck_without_array_or_sweep_switch_fails(tmp_path, body):
+    deck = tmp_path / "static.sp"
+    deck.write_text("static\n" + body + ".end\n")
     with pytest.raises(ValueError):
         agreement.deck_text("/run/header.spice", "/run/cells.spice", deck)

@@ -1,4 +1,4 @@
-agreement
+static
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/load.spice
 .options method=gear reltol=1e-4 klu
@@ -18,12 +18,12 @@ xloadp loadp 0 load
 xloadn loadn 0 load
 
 * OUTPUT HOLDS
-* Both outputs sit at 0.128 V through 1 uohm until the code sweep, when the resistors are
-* raised to 1e12 ohm, which leaks less than 0.3 pA.
+* Both outputs sit at the hold voltage through 1 uohm until the code sweep, when the resistors
+* are raised to 1e12 ohm, which leaks less than 0.3 pA.
 rholdp outp holdp 1u
 rholdn outn holdn 1u
-vholdp holdp 0 0.128
-vholdn holdn 0 0.128
+vholdp holdp 0 {hold}
+vholdn holdn 0 {hold}
 
 * START
 .nodeset v(vbp)={vdd - 0.55} v(vbc)={vdd - 0.82}
@@ -138,12 +138,12 @@ xgates64 mode select code gp64 gn64 lsb1_gates k=64
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vholdp) i(vholdn) i(vloadp) i(vloadn)
+save v(outp) v(outn) v(holdp) v(holdn) i(vholdp) i(vholdn) i(vloadp) i(vloadn)
 
 * CELL CURRENTS
 dc vselect 0 130 1
 let array_p = i(vholdp) + i(vloadp)
-let hold_error = vecmax(abs(v(outp) - 0.128)) + vecmax(abs(v(outn) - 0.128))
+let hold_error = vecmax(abs(v(outp) - v(holdp))) + vecmax(abs(v(outn) - v(holdn)))
 set cell_plot = $curplot
 
 * OUTPUT CONDUCTANCE
@@ -160,13 +160,17 @@ let load_n = i(vloadn)
 set load_plot = $curplot
 
 * CODE SWEEP
-alter rholdp = 1e12
-alter rholdn = 1e12
-alter vmode dc = 2
-dc vcode 0 510 1
-let sweep_outp = v(outp)
-let sweep_outn = v(outn)
-set code_plot = $curplot
+* The linearity bench computes the codes from the three sweeps above and runs without it.
+set sweep_codes = 1
+if $sweep_codes
+  alter rholdp = 1e12
+  alter rholdn = 1e12
+  alter vmode dc = 2
+  dc vcode 0 510 1
+  let sweep_outp = v(outp)
+  let sweep_outn = v(outn)
+  set code_plot = $curplot
+end
 
 * CHECKS
 let points = length({$cell_plot}.array_p)
@@ -181,9 +185,11 @@ let points = length({$load_plot}.load_n)
 if points <> 7
   echo "Error: the load sweep ended after $&points of 7 points"
 end
-let points = length({$code_plot}.sweep_outp)
-if points <> 511
-  echo "Error: the code sweep ended after $&points of 511 points"
+if $sweep_codes
+  let points = length({$code_plot}.sweep_outp)
+  if points <> 511
+    echo "Error: the code sweep ended after $&points of 511 points"
+  end
 end
 let held = {$cell_plot}.hold_error
 if held > 1e-5
@@ -219,19 +225,21 @@ let i_n_load = {$load_plot}.load_n
 setscale v
 wrdata loads.dat i_p_load i_n_load
 
-setplot new
-let code = vector(256)
-let outp = 0 * vector(256)
-let outn = 0 * vector(256)
-let index = 0
-while index < 256
-  let point = 2 * index
-  let outp[index] = {$code_plot}.sweep_outp[$&point]
-  let outn[index] = {$code_plot}.sweep_outn[$&point]
-  let index = index + 1
+if $sweep_codes
+  setplot new
+  let code = vector(256)
+  let outp = 0 * vector(256)
+  let outn = 0 * vector(256)
+  let index = 0
+  while index < 256
+    let point = 2 * index
+    let outp[index] = {$code_plot}.sweep_outp[$&point]
+    let outn[index] = {$code_plot}.sweep_outn[$&point]
+    let index = index + 1
+  end
+  setscale code
+  wrdata codes.dat outp outn
 end
-setscale code
-wrdata codes.dat outp outn
 
 .endc
 .end
