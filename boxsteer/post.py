@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -51,6 +52,25 @@ class Transient:
         if slope <= 0:
             raise measure.PolarityError("outp - outn falls as the code rises "
                                         "(outp and outn swapped?)")
+
+
+# A whole-DAC run whose operating point fell back to source stepping's failure or to
+# ngspice's transient operating point leaves the cell latches undefined.
+WHOLE_DAC = {"ramp", "function", "settling", "glitch", "sine", "power"}
+FALLBACK = re.compile(r"source stepping failed|transient op", re.I)
+
+
+def check_start(log):
+    log = Path(log)
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{log}: {error.strerror}") from None
+    if not text.strip():
+        raise MeasurementError(f"{log}: empty")
+    found = [line.strip() for line in text.splitlines() if FALLBACK.search(line)]
+    if found:
+        raise MeasurementError(f"{log}: no converged operating point ({found[0]})")
 
 
 def environment(name):
@@ -204,8 +224,10 @@ def main(argv=None):
 
     bench = argv[0]
     try:
-        path = Path(environment("SIGNOFF_DIR")) / f"{bench}.dat"
-        figures = BENCHES[bench](path)
+        folder = Path(environment("SIGNOFF_DIR"))
+        if bench in WHOLE_DAC:
+            check_start(folder / "run.log")
+        figures = BENCHES[bench](folder / f"{bench}.dat")
         lines = [figure_text(name, value) for name, value in figures.items()]
     except ValueError as error:
         print(f"boxsteer.post {bench}: {error}", file=sys.stderr)

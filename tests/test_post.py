@@ -16,11 +16,19 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
+CLEAN_LOG = """Circuit: * run at slow_cold, 1.08 v, -40 c
+Note: Starting source stepping
+Note: Source stepping completed
+Initial Transient Solution
+"""
+
+
 @pytest.fixture
 def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_SEGMENT", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     return tmp_path
 
 
@@ -360,3 +368,38 @@ def test_command_line(run_dir):
     unknown = subprocess.run(command + ["nosuchbench"], cwd=ROOT, env=environment,
                              capture_output=True, text=True)
     assert unknown.returncode == 2
+
+
+# START OF A WHOLE-DAC RUN
+
+def write_step(run_dir):
+    write_record(run_dir / "settling.dat",
+                 clocked_record([0] * 5 + [255] * 3, tau=STEP_TAU, delay=STEP_DELAY, dt=5e-12))
+
+
+FALLBACKS = ["Warning: source stepping failed\nNote: Transient op started\n",
+             "Note: Transient op started\nNote: Transient op finished successfully\n"]
+
+
+@pytest.mark.parametrize("tail", FALLBACKS)
+def test_run_after_a_failed_start_fails(run_dir, capsys, tail):
+    write_step(run_dir)
+    figures("settling", capsys)
+    (run_dir / "run.log").write_text(CLEAN_LOG + tail)
+    fails("settling", capsys, "no converged operating point")
+
+
+@pytest.mark.parametrize("content", [None, ""])
+def test_missing_or_empty_run_log_fails(run_dir, capsys, content):
+    write_step(run_dir)
+    if content is None:
+        (run_dir / "run.log").unlink()
+    else:
+        (run_dir / "run.log").write_text(content)
+    fails("settling", capsys, "run.log")
+
+
+def test_linearity_needs_no_run_log(run_dir, capsys):
+    (run_dir / "run.log").unlink()
+    write_sweep(run_dir, np.zeros(256))
+    assert figures("linearity", capsys)["in_limits"] == 1
