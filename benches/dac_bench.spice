@@ -55,8 +55,7 @@ rd7 data7 d7 50
 xdac vdd vddd 0 iref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 outp outn top
 
 * NEXT STAGE
-* 2 pF of MIM capacitance on each output
-xcloadp outp 0 cap_cmim w=36.5u l=36.5u
-xcloadn outn 0 cap_cmim w=36.5u l=36.5u
+xnextp outp 0 next_stage
+xnextn outn 0 next_stage
 
 .include $ROOT/benches/start.spice

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 HOLD = 0.128  # V, about mid-scale on either side
 SWEEP = (0.0, 0.1, 0.2, 0.3)  # V, hold points for conductances and loads
 PROBE_OFFSET = 0.3  # V, the lone unit's drain above the hold, so 0.3 to 0.6 V like a tail
-LOAD_CAP = 2e-12
 NOISE_START = 1e3
 NOISE_STOP = 25e6  # Nyquist at 50 MS/s
 
@@ -120,8 +119,8 @@ def block_deck(header, netlist, vdd, wiring, process="tt"):
         "vloadp outp loadp 0",
         "xloadn loadn 0 load",
         "vloadn outn loadn 0",
-        f"cloadp outp 0 {LOAD_CAP}",
-        f"cloadn outn 0 {LOAD_CAP}",
+        "xnextp outp 0 next_stage",
+        "xnextn outn 0 next_stage",
         f"cwirep outp 0 {cap_p:.6e}",
         f"cwiren outn 0 {cap_n:.6e}",
         f"cwirepn outp outn {max(cap_between, 1e-18):.6e}",
