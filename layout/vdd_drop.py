@@ -1,13 +1,44 @@
 """Static drop on the drawn vdd mesh of the array at full current, from the drawn widths."""
 
+import sys
+
+import klayout.db as db
 import numpy as np
 
+GDS = "build/layout/array.gds"
+TOP_METAL1 = (126, 0)
+METAL5 = (67, 0)
+STRAP_WIDTH = 2.0  # um, both strap layers
+
+
+def straps(path=GDS):
+    """Count and length of the TopMetal1 straps over the rails and of the Metal5 straps over
+    the tile columns, read from the top cell of the GDS."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for name, layer, along in (("rails", TOP_METAL1, "width"), ("columns", METAL5, "height")):
+        index = layout.find_layer(*layer)
+        if index is None:
+            raise ValueError(f"{path}: no layer {layer[0]}/{layer[1]}")
+        sizes = []
+        for polygon in db.Region(top.shapes(index)).merged().each():
+            box = polygon.bbox()
+            across = (box.height() if along == "width" else box.width()) * layout.dbu
+            if abs(across - STRAP_WIDTH) < 1e-3:
+                sizes.append(round(getattr(box, along)() * layout.dbu, 3))
+        if len(set(sizes)) != 1:
+            raise ValueError(f"{path}: {name} straps of lengths {sorted(set(sizes))}, expected one")
+        found[name] = (len(sizes), sizes[0])
+    return found["rails"], found["columns"]
+
+
 # DRAWN MESH
-# Nine TopMetal1 straps over nine Metal1 rails, 421.0 um long, crossed by eighteen Metal5
-# straps 162 um tall, with a via1 to via4 stack and a TopVia1 at every crossing.
-# Sheet and via resistances are those of Magic's extraction rules for the kit.
-STRAPS, COLUMNS = 9, 18
-LENGTH, HEIGHT = 421.0, 162.0
+# TopMetal1 straps over the Metal1 rails, crossed by Metal5 straps over every tile column, with a
+# via1 to via4 stack and a TopVia1 at every crossing. Sheet and via resistances are those of
+# Magic's extraction rules for the kit.
+(STRAPS, LENGTH), (COLUMNS, HEIGHT) = straps(sys.argv[1] if len(sys.argv) > 1 else GDS)
 TOP_SEGMENT = 0.018 * (LENGTH / (COLUMNS - 1)) / 2.0
 METAL5_SEGMENT = 0.088 * (HEIGHT / (STRAPS - 1)) / 2.0
 RAIL_SEGMENT = 0.110 * (LENGTH / (COLUMNS - 1)) / 0.8
