@@ -1,6 +1,6 @@
 memory: full-scale step held for sixty periods, bias lines saved
-* Code 0 for four periods, then the full-scale step to 255
-.func code(n) {n > 5.5 ? 255 : 0}
+* Code 0 for four periods, the full-scale step to 255 held for 57 periods, then back to 0
+.func code(n) {n > 5.5 && n < 62.5 ? 255 : 0}
 .include $ROOT/benches/dac_bench.spice
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/boxsteer_cosim.so" delay=350p)
 

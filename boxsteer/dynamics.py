@@ -47,9 +47,16 @@ def for_corner(corner, tau, path=TABLE):
 
 # MEASUREMENT OF A FULL-SCALE STEP
 
+def wrong_way_area(run, period, start, sign):
+    """Area of outp - outn beyond its level before the step, against the step's sign."""
+    times, values = measure.segment(run.time, run.out, period.update, period.end)
+    against = np.clip(sign * (start - values), 0, None)
+    return float(np.sum((against[1:] + against[:-1]) / 2 * np.diff(times)))
+
+
 def step_terms(path):
-    """Delay to the 50% crossing, wrong-way area and bias memory of a 0 to 255
-    step that is held for many periods."""
+    """Delay to the 50% crossing, wrong-way areas and bias memory of a 0 to 255
+    step that is held for many periods and then falls back to 0."""
     run = Transient(path)
     index = run.transition(0, FULL_CODE)
     zero, full = run.settled[index - 1], run.settled[index]
@@ -62,9 +69,7 @@ def step_terms(path):
         raise MeasurementError(f"{path}: the output never crosses half the step")
     delay = float(after[0] - step.update)
 
-    times, values = measure.segment(run.time, run.out, step.update, step.end)
-    against = np.clip(zero - values, 0, None)
-    area = float(np.sum((against[1:] + against[:-1]) / 2 * np.diff(times)))
+    area = wrong_way_area(run, step, zero, 1)
 
     # The gain error decays towards the mirror of code 0, the level without memory
     held = [k for k in range(index, len(run.periods)) if run.codes[k] == FULL_CODE]
@@ -78,8 +83,13 @@ def step_terms(path):
     slope = np.polyfit(ends, np.log(np.abs(error)), 1)[0]
     if not slope < 0:
         raise MeasurementError(f"{path}: the gain error after the step does not decay")
-    return {"delay": delay, "kick_on": -area / CELLS, "memory": float(error[0]),
-            "memory_tau": float(-1 / slope)}
+
+    down = run.transition(FULL_CODE, 0)
+    if down != held[-1] + 1:
+        raise MeasurementError(f"{path}: the step back to code 0 does not follow the held code 255")
+    area_off = wrong_way_area(run, run.periods[down], run.settled[down - 1], -1)
+    return {"delay": delay, "kick_on": -area / CELLS, "kick_off": area_off / CELLS,
+            "memory": float(error[0]), "memory_tau": float(-1 / slope)}
 
 
 def corner_of(path):
@@ -91,13 +101,11 @@ def corner_of(path):
 
 def write_table(out, records, source):
     lines = [f"# Written by python3 -m boxsteer.dynamics from {source}.",
-             "# kick_off is taken equal and opposite to kick_on; a 255 to 0 step at tt gave",
-             "# 0.0781 against 0.0818 pV s for the up step.",
              ",".join(COLUMNS)]
     for path in records:
         terms = step_terms(path)
         lines.append(",".join([corner_of(path), f"{terms['delay'] * 1e9:.4f}",
-                               f"{terms['kick_on'] * 1e12:.5g}", f"{-terms['kick_on'] * 1e12:.5g}",
+                               f"{terms['kick_on'] * 1e12:.5g}", f"{terms['kick_off'] * 1e12:.5g}",
                                f"{terms['memory'] * 1e6:.1f}", f"{terms['memory_tau'] * 1e9:.1f}"]))
     Path(out).write_text("\n".join(lines) + "\n")
 

@@ -315,11 +315,12 @@ def test_table_gives_the_corner_and_refuses_others(tmp_path):
         dynamics.for_corner("tt", 0.9e-9, tmp_path / "missing.csv")
 
 
-def memory_step(memory=-300e-6, memory_tau=400e-9, periods=30, swap=False):
-    codes = np.array([0] * 6 + [255] * periods)
+def memory_step(memory=-300e-6, memory_tau=400e-9, periods=30, swap=False, back=True):
+    codes = np.array([0] * 6 + [255] * periods + [0] * (3 if back else 0))
     levels = ideal_level(codes)
     after = np.arange(codes.size) - 6
-    levels = np.where(after >= 0, levels * (1 + memory * np.exp(-after * model.PERIOD / memory_tau)),
+    held = (after >= 0) & (codes == 255)
+    levels = np.where(held, levels * (1 + memory * np.exp(-after * model.PERIOD / memory_tau)),
                       levels)
     columns = clocked_record(codes, levels)
     if swap:
@@ -333,6 +334,7 @@ def test_step_terms_of_a_known_step(tmp_path):
     # clocked_record steps 0.3 ns after the edge with a 0.2 ns pole
     assert terms["delay"] == pytest.approx(0.3e-9 + 0.2e-9 * np.log(2), abs=5e-12)
     assert terms["kick_on"] == pytest.approx(0.0, abs=1e-18)
+    assert terms["kick_off"] == pytest.approx(0.0, abs=1e-18)
     assert terms["memory"] == pytest.approx(-300e-6, rel=1e-3)
     assert terms["memory_tau"] == pytest.approx(400e-9, rel=1e-3)
 
@@ -348,6 +350,30 @@ def test_wrong_way_area_of_a_known_dip(tmp_path):
     write_record(tmp_path / "settling.dat", columns)
     terms = dynamics.step_terms(tmp_path / "settling.dat")
     assert terms["kick_on"] * CELLS == pytest.approx(-1e-12, rel=0.05)
+    assert terms["kick_off"] == pytest.approx(0.0, abs=1e-18)
+
+
+# 2 mV high and 0.5 ns wide above code 255 before the output falls: 0.5e-12 V s. A dip of the
+# same size on the up step is there too, so a swapped edge reads the wrong one.
+def test_wrong_way_area_of_the_step_back(tmp_path):
+    columns = memory_step(periods=30)
+    time = columns["time"]
+    up = FIRST_RISE + 6 * model.PERIOD + model.PERIOD / 2
+    down = FIRST_RISE + 36 * model.PERIOD + model.PERIOD / 2
+    dip = 4e-3 * np.clip(1 - np.abs(time - up - 0.25e-9) / 0.25e-9, 0, None)
+    bump = 2e-3 * np.clip(1 - np.abs(time - down - 0.25e-9) / 0.25e-9, 0, None)
+    columns["v(outp)"] = columns["v(outp)"] + (bump - dip) / 2
+    columns["v(outn)"] = columns["v(outn)"] - (bump - dip) / 2
+    write_record(tmp_path / "settling.dat", columns)
+    terms = dynamics.step_terms(tmp_path / "settling.dat")
+    assert terms["kick_off"] * CELLS == pytest.approx(0.5e-12, rel=0.05)
+    assert terms["kick_on"] * CELLS == pytest.approx(-1e-12, rel=0.05)
+
+
+def test_step_terms_need_the_step_back(tmp_path):
+    write_record(tmp_path / "settling.dat", memory_step(back=False))
+    with pytest.raises(MeasurementError):
+        dynamics.step_terms(tmp_path / "settling.dat")
 
 
 def test_step_terms_refuse_a_short_hold_or_swapped_outputs(tmp_path):
