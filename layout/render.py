@@ -6,8 +6,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer, colour and KLayout stipple, from the bottom up. The vdd straps on Metal5 and
-# TopMetal1 would hide everything, so they are left out.
+# TopMetal1 would hide everything, so they are left out, and a MIM is drawn as its outline.
 LAYERS = [
+    ((36, 0), 0x696969, 1),  # MIM, outline only
     ((31, 0), 0xC8E6C8, 0),  # NWell
     ((1, 0), 0x2E8B57, 0),   # Activ
     ((5, 0), 0xD2322D, 0),   # GatPoly
@@ -15,6 +16,7 @@ LAYERS = [
     ((10, 0), 0xDAA520, 0),  # Metal2
     ((30, 0), 0x8A2BE2, 0),  # Metal3
     ((50, 0), 0x20B2AA, 0),  # Metal4
+    ((128, 0), 0xD2322D, 0), # PolyRes, the rppd body
 ]
 
 WIDTH = 1400
