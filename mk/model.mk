@@ -46,3 +46,20 @@ MISSING ?=
 
 datasheet:
 	$(PYTHON) -m boxsteer.datasheet $(RUN)/spec doc "$(RUN_NAME)" $(MISSING)
+
+# JUNCTION STAND-IN
+# Settling at slow_cold on the extracted array with each output finger's own junction share in
+# place of the one device that Magic gives the whole output net's junction; see the pending item
+# extraction_junctions.
+JUNCTIONS_DIR := build/junctions
+
+.PHONY: junctions
+
+junctions: all
+	@rm -rf $(JUNCTIONS_DIR) build/extracted/array.spice && mkdir -p $(JUNCTIONS_DIR)
+	@signoff extract signoff/boxsteer.toml array > $(JUNCTIONS_DIR)/extract.log 2>&1 \
+	  || { cat $(JUNCTIONS_DIR)/extract.log >&2; exit 1; }
+	@$(PYTHON) -m boxsteer.junctions build/extracted/array.spice $(JUNCTIONS_DIR)/array.spice
+	@signoff sim benches/junctions.toml settling --corner slow_cold --samples 0 \
+	  --out $(JUNCTIONS_DIR)/run > $(JUNCTIONS_DIR)/run.log 2>&1 || { tail -20 $(JUNCTIONS_DIR)/run.log >&2; exit 1; }
+	@grep -E '^settling slow_cold' $(JUNCTIONS_DIR)/run.log
