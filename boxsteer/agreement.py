@@ -109,23 +109,28 @@ def simulate(folder, name="agreement", codes=True):
     blocks.run_deck(deck_text(header, netlist, codes=codes), folder, name)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def run(argv, name, codes, figures):
+    """One run of the static deck in the signoff run folder, or the figures of the
+    folder given, printed as signoff reads them."""
     if len(argv) > 1:
-        print("usage: python3 -m boxsteer.agreement [RUN_FOLDER]", file=sys.stderr)
+        print(f"usage: python3 -m boxsteer.{name} [RUN_FOLDER]", file=sys.stderr)
         return 2
     try:
         if argv:
             folder = Path(argv[0])
         else:
             folder = Path(blocks.environment("SIGNOFF_DIR"))
-            simulate(folder)
-        lines = [figure_text(name, value) for name, value in compare(folder).items()]
+            simulate(folder, name, codes)
+        lines = [figure_text(key, value) for key, value in figures(folder).items()]
     except ValueError as error:
-        print(f"boxsteer.agreement: {error}", file=sys.stderr)
+        print(f"boxsteer.{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run(sys.argv[1:] if argv is None else argv, "agreement", True, compare)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, blocks, model, post
+from . import agreement, model, post
 from .measure import FULL_CODE
 from .record import write_record
 
@@ -18,24 +18,12 @@ def write_sweep(folder):
     return path
 
 
+def figures(folder):
+    return post.linearity(write_sweep(folder))
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m boxsteer.linearity [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        if argv:
-            folder = Path(argv[0])
-        else:
-            folder = Path(blocks.environment("SIGNOFF_DIR"))
-            agreement.simulate(folder, "linearity", codes=False)
-        figures = post.linearity(write_sweep(folder))
-        lines = [post.figure_text(name, value) for name, value in figures.items()]
-    except ValueError as error:
-        print(f"boxsteer.linearity: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return agreement.run(sys.argv[1:] if argv is None else argv, "linearity", False, figures)
 
 
 if __name__ == "__main__":

@@ -43,61 +43,7 @@ set tail_offsets {-0.3 0.3}
 set stub_offsets {{5.9 6.45} {7.0 7.55}}  ;# gp on metal3 and gn on metal4, for each slot
 
 # DRAWING HELPERS
-proc c {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [c $x1]um [c $y1]um [c $x2]um [c $y2]um
-    paint $layer
-}
-
-# A contact region for a single cut, centred on x y.
-proc via {type x y} {
-    set half [expr {$type eq "via5" ? 0.31 : 0.1}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pad {layer x y {half 0.2}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Vias from metal1 up to the metal named, with landing pads between.
-proc stack {x y top} {
-    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-    for {set level 1} {$level < $top} {incr level} {
-        if {$level > 1} {pad [lindex $metals [expr {$level - 1}]] $x $y}
-        via via$level $x $y
-    }
-}
-
-proc place {cell name x y {orientation ""}} {
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent [c $x]um [c $y]um
-    } else {
-        getcell $cell child 0 0 parent [c $x]um [c $y]um $orientation
-    }
-    identify $name
-}
-
-proc tag {text layer x y} {
-    box values [c $x]um [c $y]um [c $x]um [c $y]um
-    label $text center $layer
-}
-
-proc new_cell {name} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-}
-
-proc pmos_cell {name width length fingers top_contact joined {coverage 100}} {
-    new_cell $name
-    set parameters [dict merge [sg13g2::sg13_lv_pmos_defaults] [list \
-        w $width l $length nf $fingers guard 0 topc $top_contact botc [expr {1 - $top_contact}] \
-        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates $joined polycov $coverage]]
-    sg13g2::sg13_lv_pmos_draw [sg13g2::sg13_lv_pmos_check $parameters]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ORDER TABLE
 proc read_order {path} {
@@ -130,15 +76,15 @@ proc read_order {path} {
 drc off
 snap internal
 # Half-width gate contacts leave room for the vdd strip to pass between them.
-pmos_cell source_device 3 3 2 0 0 50
-pmos_cell cascode_device 3 0.5 2 1 0
+mos_cell pmos source_device 3 3 2 0 0 50
+mos_cell pmos cascode_device 3 0.5 2 1 0
 set switch_cells [dict create]
 foreach device $switch_devices {
     lassign $device drain gate source width length fingers
     set key [list $width $length $fingers]
     if {![dict exists $switch_cells $key]} {
         set name switch_device[dict size $switch_cells]
-        pmos_cell $name [expr {double($width) / $fingers}] $length $fingers 1 [expr {$fingers > 1}]
+        mos_cell pmos $name [expr {double($width) / $fingers}] $length $fingers 1 [expr {$fingers > 1}]
         dict set switch_cells $key $name
     }
 }
