@@ -14,12 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZE = (6.4, 3.6)
 DPI = 100
 CORNERS = ("slow_cold", "tt", "fast_hot")
+DRAWN = "extracted array and bias"
 SOURCES = {
-    "linearity": "extracted array", "monotonic": "extracted array",
-    "dnl_quarter": "extracted array", "full_scale": "extracted array, schematic bias",
-    "settling": "extracted array", "glitch": "extracted array", "power": "extracted array",
-    "ramp": "extracted array", "function": "extracted array", "sine": "extracted array",
-    "sfdr": "model", "agreement": "model against extracted array",
+    "linearity": DRAWN, "monotonic": DRAWN, "dnl_quarter": DRAWN, "full_scale": DRAWN,
+    "settling": DRAWN, "glitch": DRAWN, "power": DRAWN, "ramp": DRAWN, "function": DRAWN,
+    "sine": DRAWN, "sfdr": "model", "agreement": f"model against {DRAWN}",
     "logic_bench": "RTL", "logic_reset": "RTL",
     "flow_setup": "routed logic", "flow_hold": "routed logic", "flow_violations": "routed logic",
 }
@@ -165,7 +164,7 @@ def draw_linearity(out, results):
     inl, dnl = plot.add_subplot(2, 1, 1), plot.add_subplot(2, 1, 2)
     inl.plot(result.codes, result.inl, linewidth=0.8)
     inl.set_ylabel("INL (LSB)")
-    inl.set_title(f"worst seed: {folder.name.replace('_', ' ')}, extracted array", fontsize=9)
+    inl.set_title(f"worst seed: {folder.name.replace('_', ' ')}, {DRAWN}", fontsize=9)
     dnl.plot(result.codes, result.dnl, linewidth=0.8)
     dnl.set_ylabel("DNL (LSB)")
     dnl.set_xlabel("code")
@@ -189,7 +188,7 @@ def draw_transients(out, spec, bench, before, after, span):
                   label=corner_of(folder).replace("_", " "))
     axes.set_xlabel("time from the update edge (ns)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"code {before} to {after}, extracted array", fontsize=9)
+    axes.set_title(f"code {before} to {after}, {DRAWN}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     plot.tight_layout()
