@@ -268,3 +268,112 @@ Second round: the drawn array
      - A README that says "schematic" for a figure whose deck holds the extracted array.
      - Every such figure is labelled extracted array.
      - reading of the README
+
+Third round: the bias and cell row drawn, and the 10-bit variant
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - serious
+     - A replica fault that patches only the schematic is not caught once the models
+       configuration simulates the drawn bias's extraction, so full scale stays near 1.022 mA.
+     - ``tests/faults/replica_fingers.patch`` patches ``xschem/bias.sch`` and
+       ``layout/bias.tcl`` (one replica finger left as a dummy), and its build is
+       ``make -s netlists layout``.
+     - the fault entry of ``signoff/boxsteer.toml`` at ``full_scale``; a scratch run of the
+       patched copy read 1.277 mA at tt
+   * - R20
+     - serious
+     - 10-bit settling needs 7.6 time constants, 10.1 ns on the 8-bit array's figures.
+     - Own settling budget of the variant.
+     - not built yet
+   * - R21
+     - serious
+     - The 10-bit benches would bring the CI run to its 120-minute limit.
+     - Each 10-bit bench is timed before its configuration enters ``signoff/``.
+     - not built yet
+   * - R22
+     - serious
+     - In-row gate runs of 0 to 40 um add 17 ps of delay spread.
+     - Every in-row gate run drawn to one length, one 20 ps total on the extracted row.
+     - not built yet (cell row)
+   * - R23
+     - serious
+     - Nodesets on schematic names are ignored inside an extracted block, and a run that falls
+       back to ngspice's transient operating point still gives figures.
+     - Every whole-DAC post step reads the ngspice log and fails a run with a failed source
+       stepping or the transient operating point. The nodesets of the drawn bias's inner nodes
+       use the names that its extraction keeps. The generator for the cell row's extracted
+       names comes with the row.
+     - ``tests/test_post.py`` (logs with either fallback, a missing and an empty log fail); the
+       check refused the first settling run at slow_cold with the drawn bias
+       (``doc/failures.rst``); the row's half is not built yet
+   * - R24
+     - minor
+     - The 10-bit bias would share the name bias.
+     - It is named bias10.
+     - not built yet
+   * - R25
+     - minor
+     - Capacitance-only extraction leaves line resistance out of the row's skew.
+     - The cell row is extracted with ``parasitics = "rc"``.
+     - not built yet (cell row)
+   * - R26
+     - minor
+     - A top level without estimated wires drops the logic-to-row feeds and clkr.
+     - Estimated loads stay for every wire between drawn blocks and the logic.
+     - ``spice/top.py`` keeps them today; the row's part is not built yet
+
+Review of the drawn array, the model and the flow
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - minor
+     - Magic gives each output's whole junction to one device, and the stand-in figure was a
+       scratch run only.
+     - ``make junctions`` runs settling at slow_cold on the same extraction with each output
+       finger's own share (``boxsteer/junctions.py``).
+     - ``make junctions``: 6.95 ns at slow_cold; the figure stands in the pending row
+       ``extraction_junctions`` and in the README; ``tests/test_junctions.py``
+   * - D2
+     - minor
+     - A drawn row whose lines cross vbp or vbc would enlarge the bias-line memory.
+     - No bias line crosses the row's gate or clock lines. The model keeps the memory term.
+     - not built yet (cell row); the memory term from ``make dynamics``
+   * - D3
+     - minor
+     - The datasheet came from another run than the README.
+     - The datasheet is generated from the final clean-clone run of each release.
+     - ``make datasheet`` on that run, named in ``doc/datasheet_table.rst``
+   * - D4
+     - minor
+     - An ideal 2 pF in the model's block deck, the hold written three times, a strap length
+       copied by hand, kick_off taken as minus kick_on.
+     - The next stage is one kit MIM in ``spice/load.spice`` for the harness and the block
+       deck. The hold is ``blocks.HOLD``, passed to the static deck as a parameter.
+       ``layout/vdd_drop.py`` reads strap counts and lengths from the GDS. The dynamics bench
+       steps back to code 0 and measures kick_off.
+     - ``tests/test_agreement.py``, ``tests/test_model.py`` (the step back, with a known bump);
+       ``make dynamics`` writes ``boxsteer/dynamics.csv``
+   * - D5
+     - minor
+     - The README did not give the time of ``make main``.
+     - It does, with what it prints.
+     - reading of the README

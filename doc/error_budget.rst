@@ -37,8 +37,8 @@ the largest INL is 0.141 LSB at slow_cold, 0.126 LSB at tt and 0.111 LSB at fast
      - 0.25 LSB
      - below 0.01 LSB on the schematic
      - The tail and output voltages act on the current only through Rout. *Schematic*: INL of
-       0.0001 LSB with no mismatch at tt (``benches/linearity.sp`` run once by hand without
-       mismatch). The drop along vdd is not in
+       0.0001 LSB with no mismatch at tt (the eight-point code sweep of the first cut, run
+       once by hand without mismatch). The drop along vdd is not in
        the schematic; it is computed once the array is drawn and must stay under 1 mV.
 
 Full-scale current is 1.020 mA within 5%. The pin current is 10 uA plus V(iref) / 20 Mohm,

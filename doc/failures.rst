@@ -201,3 +201,42 @@ couples about 22 aF onto vbp and its gp line about 6 aF, 1.02 fF net over the ar
 moves vbp by about 33 uV against 37 pF of unit gates in the direction of every step. The model
 carries it as a gain error, and it moves the model's SFDR by less than 0.01 dB, so the lines
 are left as drawn.
+
+Linearity sweep replaced by the DC bench of cell currents
+---------------------------------------------------------
+
+The eight-point sweep of the entry above set half of the CI run. Linearity now takes the cell
+currents, the output conductance and both load curves from one DC run of the extracted array and
+bias (131, 7 and 7 points) and computes every code from them, as the model does. The agreement
+bench keeps the full 256-code sweep of the same deck and netlist, so the method is checked
+against transistors at every corner on every CI run. A linearity run takes 15 to 16 s (single
+``signoff sim`` runs at slow_cold and fast_hot, two seeds each), and its INL equals the model INL
+of the agreement bench on the same seed.
+
+Resistor without EXTBlock in the drawn bias
+-------------------------------------------
+
+Magic has no layer for EXTBlock (GDS 111/0) and writes the rppd filter resistor without it, so
+the kit's KLayout deck did not see a resistor there. ``layout/bias.tcl`` writes a one-rectangle
+GDS over the resistor's pSD and reads it back with ``gds readonly true``, and Magic copies it
+unchanged into ``bias.gds``. Nothing edits the GDS after Magic.
+
+vss label moved off metal
+-------------------------
+
+The first vss label of the bias sat on the centre line of the substrate ring's contacts, and
+Magic moved it to the contact layer, so the port was no longer labelled on metal. The label now
+sits 0.17 um outside that line, on the ring's Metal1.
+
+No operating point at slow_cold with the drawn bias
+---------------------------------------------------
+
+With the bias extracted from its layout, the settling bench at slow_cold failed its Newton
+start, source stepping failed behind it, and ngspice fell back to its transient operating
+point. The new check in every whole-DAC post step refused the run (single ``signoff sim`` run).
+The DC circuit of the extraction is the schematic's, split into fingers, plus the resistor
+body as a floating node. Holding that node to vss made it worse, and the same deck with the
+schematic bias converged from the nodesets at once. The bias's inner nodes started from 0 V,
+so ``benches/start.py`` now gives iref, replica and bias_n nodesets on lines through their three
+corner values. The 60-period step of ``make dynamics`` at every corner and the settling deck of
+``make junctions`` at slow_cold then start without stepping.

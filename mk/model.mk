@@ -32,7 +32,8 @@ dynamics: all
 	  signoff sim benches/memory.toml settling --corner $$corner --samples 0 \
 	    --out $(DYNAMICS_DIR)/$$corner > $(DYNAMICS_DIR)/$$corner.log 2>&1 & \
 	done; wait
-	$(PYTHON) -m boxsteer.dynamics boxsteer/dynamics.csv "make dynamics (benches/memory.sp, extracted array)" \
+	$(PYTHON) -m boxsteer.dynamics boxsteer/dynamics.csv \
+	  "make dynamics (benches/memory.sp, extracted array and bias), run of $$(date -u +%F) on commit $$(git rev-parse --short HEAD)" \
 	  $(DYNAMICS_DIR)/slow_cold/spec/settling/slow_cold/settling.dat \
 	  $(DYNAMICS_DIR)/tt/spec/settling/tt/settling.dat $(DYNAMICS_DIR)/fast_hot/spec/settling/fast_hot/settling.dat
 
