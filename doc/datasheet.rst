@@ -105,18 +105,16 @@ Electrical characteristics
 The table holds every row of the specification with its limit and its least, typical and
 greatest figure over the three corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -40 C,
 fast_hot at 1.32 V and 125 C) and, where a row has mismatch samples, over its 40 or 10 seeds
-at 1.08 V. Typical is the median at tt. Rows marked *extracted array* simulate the netlist that
-signoff extracts from the drawn array, with the bias, cells and clock buffer as schematics with
-estimated wire loads. ``make datasheet`` writes the table from the CI run of commit 018be92
-(clean clone, CI=true, empty HOME).
+at 1.08 V. Typical is the median at tt. Rows marked *extracted array and bias* simulate the
+netlists that signoff extracts from the drawn array and bias, with the cells and clock buffer as
+schematics with estimated wire loads. ``make datasheet`` writes the table from the CI run of
+commit c5352e1 (clean clone, CI=true, empty HOME).
 
-In that run the linearity sweep took two points per code, and one of its 120 runs (fast_hot,
-seed 38) did not finish in 30 minutes, so linearity, monotonic and dnl_quarter have no row value
-there and the configuration ended SIGNOFF FAIL. The eight-point sweep is back. The per-seed
-table under the row table gives the INL and DNL of the 119 runs with a record. The CI run of
-commit ad617e3 gave the same largest INL and DNL at every corner with the eight-point sweep,
-with 40 of 40 seeds within the limits and monotonic at each corner. The worst INL is 0.127 LSB
-at slow_cold, seed 7, plotted below.
+Linearity comes from the DC bench of cell currents, output conductance and load curves of the
+extracted array and bias, which gives every code of a seed in one run. The agreement bench
+sweeps all 256 codes of the same deck and netlist against it. The per-seed table under the row
+table gives the INL and DNL of every run: 40 of 40 seeds within the limits and monotonic at
+each corner. The worst INL is 0.142 LSB at slow_cold, seed 25, plotted below.
 
 .. include:: datasheet_table.rst
 
@@ -125,10 +123,12 @@ Model
 
 The model (``boxsteer/model.py``) computes outp - outn at every code from the 65 cell
 currents, each cell's output conductance and the two load curves. The ``model`` bench takes
-them from block simulations of the bias, units and switch pairs at each corner and seed, with
+them from block simulations of the extracted bias and the units and switch pairs at each
+corner and seed, with
 one output pole from the small-signal impedance of the outputs and the extracted wiring
 capacitance. The update-edge delay, the wrong-way kick of each switching cell and the bias-line
-memory come from ``make dynamics`` on the extracted array (``boxsteer/dynamics.csv``). SFDR is
+memory come from ``make dynamics`` on the extracted array and bias
+(``boxsteer/dynamics.csv``). SFDR is
 taken over the first Nyquist zone of the modelled waveform for a 1024-sample record.
 
 .. list-table::
@@ -139,50 +139,60 @@ taken over the first Nyquist zone of the modelled waveform for a 1024-sample rec
      - tt
      - fast_hot
    * - SFDR at bin 49, 40 seeds (dBc)
-     - 65.71 to 65.80
+     - 65.69 to 65.81
+     - 65.70 to 65.80
      - 65.71 to 65.79
-     - 65.72 to 65.79
    * - model INL, largest of 40 seeds (LSB)
-     - 0.140
-     - 0.121
-     - 0.102
+     - 0.133
+     - 0.119
+     - 0.105
    * - model DNL, largest of 40 seeds (LSB)
-     - 0.062
      - 0.054
-     - 0.046
+     - 0.047
+     - 0.040
    * - sigma of the MSB cell currents (%)
-     - 0.21 to 0.31
-     - 0.18 to 0.27
-     - 0.16 to 0.23
+     - 0.22 to 0.29
+     - 0.19 to 0.26
+     - 0.16 to 0.22
    * - unit output resistance, alone (Mohm)
-     - 122 to 139
-     - 140 to 148
-     - 65 to 79
+     - 129 to 139
+     - 143 to 148
+     - 64 to 77
    * - cell output resistance per unit, with its switch (Mohm)
-     - 1657 to 1821
-     - 2879 to 3123
-     - 667 to 743
+     - 1691 to 1849
+     - 2928 to 3136
+     - 666 to 735
    * - output time constant (ns)
-     - 0.95
+     - 1.00
      - 0.87
-     - 0.82
+     - 0.77
    * - bias-line memory, gain error after a 0 to 255 step (ppm)
-     - -310
-     - -296
-     - -281
+     - -309
+     - -295
+     - -280
    * - its recovery time constant (ns)
-     - 373
-     - 420
-     - 488
+     - 375
+     - 421
+     - 489
+   * - wrong-way kick of a cell turning on (fV s)
+     - -3.61
+     - -1.26
+     - -0.43
+   * - wrong-way kick of a cell turning off (fV s)
+     - 3.32
+     - 1.20
+     - 0.37
 
-All at 1.08 V, from the ``model`` runs of the same CI run; the last two rows come from
-``make dynamics``.
+All at 1.08 V, from the ``model`` runs of the same CI run; the last four rows come from
+``make dynamics``. The output time constant includes the next stage's MIM at the corner's
+capacitance, which an ideal 2 pF left out before (0.95 / 0.87 / 0.82 ns in the CI run of
+commit 018be92).
 
 The SFDR of an ideal 8-bit DAC on the same record is 65.76 dBc, so the model's SFDR is set by
 the codes themselves, not by the cells. The ``agreement`` bench compares the model with the
-transistors in one ngspice run of the extracted array, and the largest INL difference over
-every code is 0.00016 / 0.00012 / 0.00043 LSB at slow_cold / tt / fast_hot (10 seeds each),
-against the specification's 0.15 LSB.
+transistors in one ngspice run of the extracted array and bias, and the largest INL difference
+over every code is 0.00021 / 0.00011 / 0.00039 LSB at slow_cold / tt / fast_hot (10 seeds
+each), against the specification's 0.15 LSB.
 
 Noise
 -----
@@ -214,7 +224,8 @@ Timing at the pins
    * - rst_n release before the rising edge of clk
      - 3.0 ns (the routed register needs 0.91 ns)
    * - update edge to the output's 50% crossing, full-scale step
-     - 1.37 / 1.01 / 0.80 ns at slow_cold / tt / fast_hot (extracted array, ``make dynamics``)
+     - 1.37 / 1.01 / 0.80 ns at slow_cold / tt / fast_hot (extracted array and bias,
+       ``make dynamics``)
 
 Setup, hold and recovery come from the routed register and decoder (``make flow-bench``, slow
 and fast Liberty corners with a 5% derate). The flow's SDC adds the clock buffer's 89 to 170 ps
@@ -235,23 +246,24 @@ Area
 ----
 
 The drawn unit array with its switch pairs and dummy ring is 429.6 um by 163.6 um, 70,306 um2
-(``signoff run signoff/array.toml``). The bias, cells, clock buffer and loads are not drawn yet,
-and the routed register and decoder occupy a 96 um square die in the flow.
+(``signoff run signoff/array.toml``), and the drawn bias 55.4 um by 43.8 um, 2,429.5 um2
+(``signoff run signoff/bias.toml``). The cells, clock buffer and loads are not drawn yet, and
+the routed register and decoder occupy a 96 um square die in the flow.
 
 Plots
 -----
 
 .. image:: datasheet_linearity.png
 
-INL and DNL of the worst seed at its corner, extracted array.
+INL and DNL of the worst seed at its corner, extracted array and bias.
 
 .. image:: datasheet_step.png
 
-Full-scale step at the three corners, extracted array.
+Full-scale step at the three corners, extracted array and bias.
 
 .. image:: datasheet_glitch.png
 
-Mid-scale transition from code 127 to 128, extracted array.
+Mid-scale transition from code 127 to 128, extracted array and bias.
 
 .. image:: datasheet_spectrum.png
 
@@ -262,16 +274,21 @@ SFDR, and SFDR against tone frequency for the same cells.
 
 The drawn array.
 
+.. image:: bias.png
+
+The drawn bias: the replica row in its n-well at the bottom, the mirror and filter resistor
+above it, and the two decoupling MIMs (outlined) at the top.
+
 Open items
 ----------
 
-- The bias, cells, clock buffer and loads are schematics with estimated wire loads. Full
-  scale on the extracted array counts in the array's own configuration only once the bias is
-  drawn (``signoff/pending``).
+- The cells and the clock buffer are schematics with estimated wire loads until the cell row
+  is drawn (``signoff/pending``).
 - The extracted netlist lumps the output's Metal1 junction on one device per side, which makes
-  settling read long (``signoff/pending``, tool item).
+  settling read long: 6.95 ns at slow_cold with each finger's own share (``make junctions``)
+  against the sign-off figure above (``signoff/pending``, tool item).
 - The rppd loads leave 225 to 275 ohm at two crossings (224.1 and 279.2 ohm).
-- The model's kick of a cell turning off is taken equal and opposite to the kick of one turning
-  on at every corner; a 255 to 0 step was run at tt only (0.0781 against 0.0818 pV s).
-- Linearity, settling, glitch, ramp, sine, power and agreement exceed the plan's per-run time
-  allowances, and the whole CI run takes 48 minutes against its 30-minute aim.
+- The whole CI run of commit c5352e1 took 31 minutes on eight cores, a minute over the
+  specification's 30-minute aim. Some runs of linearity, model and agreement exceed the plan's
+  per-run allowances when they share the machine with the long transients (README, bench run
+  times).

@@ -1,4 +1,4 @@
-.. Written by python3 -m boxsteer.datasheet from the CI run of commit 018be92 (clean clone, CI=true, empty HOME); do not edit.
+.. Written by python3 -m boxsteer.datasheet from the CI run of commit c5352e1 (clean clone, CI=true, empty HOME); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -12,88 +12,88 @@
      - Source
    * - linearity
      - >= 0.9
-     - no value
-     - 
-     - 
+     - 1
+     - 1
+     - 1
      - share of seeds
-     - extracted array
+     - extracted array and bias
    * - monotonic
      - >= 1
-     - no value
-     - 
-     - 
+     - 1
+     - 1
+     - 1
      - flag
-     - extracted array
+     - extracted array and bias
    * - dnl_quarter (stretch)
      - >= 0.9
-     - no value
-     - 
-     - 
+     - 1
+     - 1
+     - 1
      - share of seeds
-     - extracted array
+     - extracted array and bias
    * - full_scale
      - 0.969 to 1.071
      - 1.022
      - 1.023
      - 1.023
      - mA
-     - extracted array, schematic bias
+     - extracted array and bias
    * - settling
      - <= 10
      - 7.269
      - 7.62
      - 8.401
      - ns
-     - extracted array
+     - extracted array and bias
    * - power
      - <= 3
      - 1.497
      - 1.497
      - 1.497
      - mW
-     - extracted array
+     - extracted array and bias
    * - glitch (stretch)
      - <= 2
-     - 0.1471
-     - 0.2017
+     - 0.1478
+     - 0.2018
      - 0.22
      - pV*s
-     - extracted array
+     - extracted array and bias
    * - ramp
      - <= 0.5
-     - 0.0109
-     - 0.0187
-     - 0.02639
+     - 0.01087
+     - 0.01862
+     - 0.02632
      - LSB
-     - extracted array
+     - extracted array and bias
    * - function
      - <= 0.5
-     - 0.0209
-     - 0.0209
-     - 0.03513
+     - 0.02067
+     - 0.02067
+     - 0.03476
      - LSB
-     - extracted array
+     - extracted array and bias
    * - sine (stretch)
      - >= 45
      - 54.11
      - 54.11
      - 54.11
      - dBc
-     - extracted array
+     - extracted array and bias
    * - sfdr
      - >= 45
-     - 65.71
-     - 65.76
-     - 65.8
+     - 65.69
+     - 65.75
+     - 65.81
      - dBc
      - model
    * - agreement
      - <= 0.15
-     - 5.851e-05
-     - 9.652e-05
-     - 0.0004296
+     - 5.792e-05
+     - 9.355e-05
+     - 0.0003904
      - LSB
-     - model against extracted array
+     - model against extracted array and bias
    * - logic_bench
      - <= 0
      - 0
@@ -144,18 +144,18 @@
    * - slow_cold
      - 40
      - 40
-     - 0.127
-     - 0.048
+     - 0.142
+     - 0.049
      - 40
    * - tt
      - 40
      - 40
-     - 0.113
-     - 0.042
+     - 0.124
+     - 0.043
      - 40
    * - fast_hot
-     - 39
-     - 39
-     - 0.099
-     - 0.036
-     - 39
+     - 40
+     - 40
+     - 0.106
+     - 0.037
+     - 40

@@ -237,10 +237,10 @@ Second round: the drawn array
      - serious
      - With only the array listed, the full-scale deck and LVS cannot find bias, unit and
        switch_pair.
-     - ``signoff/array.toml`` lists them with an empty layout. LVS and extraction then run, but
-       an analog row needs every block of its deck extracted, so ``full_scale`` fails on the
-       undrawn bias although its figure is met.
-     - ``signoff run signoff/array.toml``; ``array:spec:full_scale`` in ``signoff/pending``
+     - ``signoff/array.toml`` lists unit and switch_pair with an empty layout, and the drawn
+       bias with its layout. An analog row needs every block of its deck extracted, so
+       ``full_scale`` counted there only once the bias was drawn.
+     - ``signoff run signoff/array.toml``: SIGNOFF PASS in the CI run of commit c5352e1
    * - R15
      - serious
      - The bench costs of the plan exceed 240 core-minutes.
@@ -288,8 +288,8 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - ``tests/faults/replica_fingers.patch`` patches ``xschem/bias.sch`` and
        ``layout/bias.tcl`` (one replica finger left as a dummy), and its build is
        ``make -s netlists layout``.
-     - the fault entry of ``signoff/boxsteer.toml`` at ``full_scale``; a scratch run of the
-       patched copy read 1.277 mA at tt
+     - the fault entry of ``signoff/boxsteer.toml`` at ``full_scale``, caught in the CI run of
+       commit c5352e1 (faults 3 of 3); a scratch run of the patched copy read 1.277 mA at tt
    * - R20
      - serious
      - 10-bit settling needs 7.6 time constants, 10.1 ns on the 8-bit array's figures.
@@ -315,7 +315,8 @@ Third round: the bias and cell row drawn, and the 10-bit variant
        names comes with the row.
      - ``tests/test_post.py`` (logs with either fallback, a missing and an empty log fail); the
        check refused the first settling run at slow_cold with the drawn bias
-       (``doc/failures.rst``); the row's half is not built yet
+       (``doc/failures.rst``) and passed every whole-DAC run of the CI run of commit c5352e1;
+       the row's half is not built yet
    * - R24
      - minor
      - The 10-bit bias would share the name bias.
@@ -350,8 +351,9 @@ Review of the drawn array, the model and the flow
        scratch run only.
      - ``make junctions`` runs settling at slow_cold on the same extraction with each output
        finger's own share (``boxsteer/junctions.py``).
-     - ``make junctions``: 6.95 ns at slow_cold; the figure stands in the pending row
-       ``extraction_junctions`` and in the README; ``tests/test_junctions.py``
+     - ``make junctions``: 6.95 ns at slow_cold against 8.40 ns signed off; the figure stands
+       in the pending row ``extraction_junctions`` and in the README;
+       ``tests/test_junctions.py``
    * - D2
      - minor
      - A drawn row whose lines cross vbp or vbc would enlarge the bias-line memory.
@@ -361,7 +363,8 @@ Review of the drawn array, the model and the flow
      - minor
      - The datasheet came from another run than the README.
      - The datasheet is generated from the final clean-clone run of each release.
-     - ``make datasheet`` on that run, named in ``doc/datasheet_table.rst``
+     - ``make datasheet`` on the CI run of commit c5352e1, named in
+       ``doc/datasheet_table.rst``
    * - D4
      - minor
      - An ideal 2 pF in the model's block deck, the hold written three times, a strap length

@@ -175,7 +175,8 @@ Full scale in the analog configuration
 The plan listed bias, unit and switch_pair with an empty layout in ``signoff/array.toml`` so
 that the full-scale deck would find the bias. An analog row counts only when every block of its
 deck is extracted, so ``full_scale`` fails there with the bias on its schematic, although the
-figure is met (item ``full_scale/schematic``). It stays pending until the bias is drawn.
+figure is met (item ``full_scale/schematic``). It stood pending until the bias was drawn, and
+is met on the extracted array and bias since (1.0219 to 1.0234 mA).
 
 Linearity sweep too slow on the extracted array
 -----------------------------------------------
