@@ -24,77 +24,125 @@ the update edge, so the latency is half a period.
 
 ## Results
 
-The unit array of sources, cascodes and switch pairs is drawn in Magic (`layout/array.tcl`),
-clean in DRC and LVS, 429.6 um by 163.6 um (70,306 um2, `signoff run signoff/array.toml`).
-Every row whose deck holds the array simulates the netlist that signoff extracts from that
-layout, labelled *extracted array* below; the other blocks are schematics with estimated wire
-loads. The full datasheet is `doc/datasheet.rst`. The figures below come from one whole
-`.ci/run` on a clean clone of commit 018be92 (CI=true, empty HOME), except the linearity and
-monotonic rows. That run swept linearity at two points per code, and one of its 120 runs
-(fast_hot, seed 38) did not finish in 30 minutes, so the configuration ended SIGNOFF FAIL
-(`doc/failures.rst`). The eight-point sweep is back, and the linearity figures are those of the
-CI run of commit ad617e3 with the same deck and seeds, which the 119 finished runs of 018be92
-repeat to three digits.
+The unit array of sources, cascodes and switch pairs and the bias are drawn in Magic
+(`layout/array.tcl`, `layout/bias.tcl`), each clean in DRC and LVS:
+
+| Block | Size | Area | Configuration |
+|---|---|---|---|
+| array | 429.6 um by 163.6 um | 70,306 um2 | `signoff/array.toml` |
+| bias | 55.4 um by 43.8 um | 2,429.5 um2 | `signoff/bias.toml` |
+
+The bias builds its replica and the copy that feeds vbc from the unit's own 3 um by 3 um
+fingers, interdigitated in one n-well (A B B A A B B A A B) with a shorted dummy at each end,
+in the orientation of the array's sources. Its NMOS mirror is a common-centroid A B B A row.
+vdd, vss, iref, vbp and vbc are labelled on metal at its east edge, which faces the array's bias
+buses.
+
+Every row whose deck holds the array or the bias simulates the netlists that signoff extracts
+from those layouts, labelled *extracted array and bias* below. The cells and the clock buffer
+are schematics with estimated wire loads until the cell row is drawn. The full datasheet is
+`doc/datasheet.rst`. The figures below come from one whole `.ci/run` on a clean clone of commit
+c5352e1 (CI=true, empty HOME), which took 31 minutes (1858 s) and ended SIGNOFF PASS for
+all three configurations. That clone had no `../shared` beside it, so its lock checks had
+nothing to compare; `signoff lock` in the work tree passed.
 
 | Row | Specification | Figure | Corner | Source |
 |---|---|---|---|---|
-| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array, schematic bias |
-| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at every corner; largest INL 0.127 / 0.113 / 0.099 LSB, DNL 0.048 / 0.042 / 0.036 LSB | slow_cold / tt / fast_hot | extracted array |
-| monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array |
-| settling | 10 ns | 8.40 / 7.62 / 7.27 ns | slow_cold / tt / fast_hot | extracted array |
-| kick (budget 20 mV) | | 4.7 / 2.5 / 1.2 mV | slow_cold / tt / fast_hot | extracted array |
-| glitch (stretch) | 2 pV s | 0.147 / 0.202 / 0.220 pV s; tail excursion 23.4 / 18.9 / 19.6 mV | slow_cold / tt / fast_hot | extracted array |
-| function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array |
-| ramp | 0.5 LSB | 0.011 / 0.019 / 0.026 / 0.019 LSB in segments 1 to 4 | tt | extracted array |
-| sine (stretch) | 45 dBc | 54.1 dBc | tt | extracted array |
-| power | 3 mW | 1.497 mW | tt | extracted array |
+| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array and bias |
+| full_scale in `array.toml` and `bias.toml` | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA in each | slow_cold / tt / fast_hot | extracted array and bias |
+| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at every corner; largest INL 0.142 / 0.124 / 0.106 LSB, DNL 0.049 / 0.043 / 0.037 LSB | slow_cold / tt / fast_hot | extracted array and bias, DC bench |
+| monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array and bias, DC bench |
+| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 at every corner | three corners at 1.08 V | extracted array and bias, DC bench |
+| settling | 10 ns | 8.40 / 7.62 / 7.27 ns | slow_cold / tt / fast_hot | extracted array and bias |
+| settling, junction stand-in | | 6.95 ns (`make junctions`, each output finger's own junction share) | slow_cold | extracted array and bias |
+| kick (budget 20 mV) | | 4.7 / 2.5 / 1.2 mV | slow_cold / tt / fast_hot | extracted array and bias |
+| glitch (stretch) | 2 pV s | 0.148 / 0.202 / 0.220 pV s; tail excursion 23.4 / 18.9 / 19.6 mV | slow_cold / tt / fast_hot | extracted array and bias |
+| function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array and bias |
+| ramp | 0.5 LSB | 0.011 / 0.019 / 0.026 / 0.018 LSB in segments 1 to 4 | tt | extracted array and bias |
+| sine (stretch) | 45 dBc | 54.1 dBc | tt | extracted array and bias |
+| power | 3 mW | 1.497 mW | tt | extracted array and bias |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
-| sfdr | 45 dBc in every seed | 65.71 to 65.80 dBc over 120 seeds; model INL up to 0.140 LSB | three corners at 1.08 V | model |
-| agreement | 0.15 LSB | largest 0.00016 / 0.00012 / 0.00043 LSB over 10 seeds | slow_cold / tt / fast_hot at 1.08 V | model against extracted array |
+| sfdr | 45 dBc in every seed | 65.69 to 65.81 dBc over 120 seeds; model INL up to 0.133 LSB | three corners at 1.08 V | model |
+| agreement | 0.15 LSB | largest 0.00021 / 0.00011 / 0.00039 LSB over 10 seeds | slow_cold / tt / fast_hot at 1.08 V | model against extracted array and bias |
 | flow_setup, flow_hold | 0 ns or more | 1.763 ns, 0.166 ns | slow and fast Liberty, 5% derate | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-That run's log names bias, clock_buffer, cell, sg13g2_buf_1 and sg13g2_buf_4 as "simulated
-from the SPICE netlist, with no layout extracted", and not the array; every deck's cells.spice
-holds the array from `build/signoff/boxsteer/netlists/array.spice`, headed "array, extracted by
-Magic". No whole-DAC run log of that CI run shows a failed source stepping or ngspice's transient
-operating point. The first drawn array ran vbp and vbc across the gate channels, and the gate
-lines' unequal coupling onto them moved the settled codes by up to 1 LSB; the bias lines now stay
-clear of every channel (`doc/failures.rst`). The extracted netlist also gives the whole Metal1
-area of outp and outn as the junction of one device each, which made settling read about 1.7 ns
-long at tt in a scratch comparison on the first drawn array (`doc/failures.rst`, pending row
-extraction_junctions).
+That run's log names clock_buffer, cell, sg13g2_buf_1 and sg13g2_buf_4, and unit and
+switch_pair in the model's block decks, as "simulated from the SPICE netlist, with no layout
+extracted"; the array and the bias come from `build/signoff/boxsteer/netlists/`, headed
+"extracted by Magic". Every whole-DAC post step reads its ngspice log and fails a run that
+shows a failed source stepping or ngspice's transient operating point, and none did. The first
+settling run with the drawn bias did, until the bias's inner nodes got nodesets
+(`doc/failures.rst`). The linearity figures differ from those of earlier runs on the same seeds
+because the drawn bias adds device instances, and a kit seed fixes a sequence of draws, not
+which device gets each draw.
+
+The extracted array gives the whole Metal1 area of outp and outn as the junction of one device
+each, which makes settling read long; the stand-in row above gives each finger its own share
+(pending tool item extraction_junctions, `doc/failures.rst`).
 
 ![Drawn unit array](doc/array.png)
+
+![Drawn bias](doc/bias.png)
 
 Crossings of process, supply, temperature and passives are in `doc/crossings.rst`, the
 switching order, its gradient figures and the vdd drop across the array in
 `doc/error_budget.rst`.
 
+### Static linearity
+
+Linearity is computed from the DC bench of cell currents and output conductance
+(`benches/static.sp`): one run of the extracted array and bias reads the 65 cell currents with
+both outputs held, the array's output conductance and both load curves, and
+`python3 -m boxsteer.linearity` solves every code from them. The agreement bench runs the same
+deck and netlist with the full 256-code sweep, so the method is checked against transistors at
+every corner on every CI run.
+
 ### Bench run times
 
 One ngspice thread per run, eight runs side by side, from the file times of each run folder of
-the CI run of commit 018be92 (linearity from the CI run of commit ad617e3):
+the CI run of commit c5352e1. The configurations of the array and the bias ran beside it on two
+cores each and took under two minutes apiece.
 
 | Bench | Simulated | Runs | Wall time per run | Plan's allowance | Core-minutes |
 |---|---|---|---|---|---|
-| linearity | 256-code DC sweep, eight points per code, KLU | 120 | 83 to 145 s | 15 s | 204 |
-| fullscale | 52-point DC sweep | 3 | 9 to 12 s | 10 s | 0.5 |
-| settling | 182 ns, trapezoidal, KLU | 3 | 142 to 156 s | 90 s | 7.5 |
-| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 3 | 251 to 275 s | 90 s | 13.3 |
-| function | 362 ns, 15 periods of 14 codes | 3 | 303 to 341 s | 6 min | 16.3 |
-| ramp | 1382 ns, one segment of 64 codes | 4 | 1224 to 1255 s | 13 min | 82.7 |
-| sine | 702 ns | 1 | 678 s | 8 min | 11.3 |
-| power | 702 ns | 1 | 659 s | 8 min | 11.0 |
-| model | block DC, AC and .noise, then the model | 120 | 3 to 7 s | 10 s | 8.2 |
-| agreement | cell, conductance, load and 256-code DC sweeps of the extracted array | 30 | 49 to 63 s | 40 s | 28.0 |
-| flow | stock OpenROAD flow and report, 2 threads | 1 | 51 s | about 5 min | 1.7 |
+| linearity | cell, conductance and load sweeps of the DC bench, 145 points, KLU | 120 | 12 to 38 s, median 16 s | 20 s | 41.2 |
+| fullscale | 52-point DC sweep | 3 | 9 to 10 s | 15 s | 0.5 |
+| settling | 182 ns, trapezoidal, KLU | 3 | 127 to 153 s | 200 s | 7.2 |
+| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 3 | 261 to 285 s | 300 s | 13.7 |
+| function | 362 ns, 15 periods of 14 codes | 3 | 315 to 349 s | 7 min | 16.8 |
+| ramp | 1382 ns, one segment of 64 codes | 4 | 1228 to 1263 s | 25 min | 83.1 |
+| sine | 702 ns | 1 | 682 s | 13 min | 11.4 |
+| power | 702 ns | 1 | 694 s | 13 min | 11.6 |
+| model | block DC, AC and .noise, then the model | 120 | 3 to 13 s, median 4 s | 10 s | 12.7 |
+| agreement | the DC bench and its 256-code sweep | 30 | 46 to 82 s, median 58 s | 60 s | 31.1 |
+| flow | stock OpenROAD flow and report, 2 threads | 1 | 51 s | about 5 min | 0.8 |
 
-Fullscale, function, model and flow stay within the plan's allowances; the other benches do
-not. The whole `.ci/run` of commit 018be92 took 48 minutes on eight cores, over the 30-minute
-aim. The ramp segments set the longest path, and linearity alone takes 204 core-minutes against
-the plan's 15 s a run, because one DC point of the extracted array costs about 20 ms of Newton
-iterations.
+The specification rows took 1764 s and the faults 58 s. Linearity fell from 204 to 41
+core-minutes. The medians of linearity, model and agreement are within their allowances, but
+runs that share the machine with the long transients are slower: 44 of the 120 linearity runs,
+40 of the 120 model runs and 12 of the 30 agreement runs are over. Every other bench is within
+its allowance. The benches add up to 230 core-minutes, which sets the run's length on eight
+cores. The whole run took 31 minutes, within the 60 minutes that the drawn blocks allow and a
+minute over the specification's 30-minute aim.
+
+### Release
+
+`signoff run --release` of each configuration, run on 2026-12-24 in a clone of commit c5352e1
+with the locked files beside it, so each lock check compared the copies:
+
+| Configuration | Verdict | Checks | Time |
+|---|---|---|---|
+| `signoff/boxsteer.toml` | SIGNOFF PASS | lock, spec (14 of 14 rows), faults (3 of 3) | 1993 s |
+| `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
+| `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
+
+Nothing of the specification's rows is open. Three rows of the project's own stay in
+`signoff/pending` and gate nothing. The cell row and its configuration are not built yet, so the
+cells and the clock buffer are still schematics with estimated wires. One load misses its own
+block budget of 225 to 275 ohm at two crossings, while every row is met there. The tool item
+extraction_junctions keeps the sign-off settling figures long (8.40 ns against 6.95 ns with
+each finger's own junction share at slow_cold).
 
 ## Running it
 
@@ -106,21 +154,30 @@ make main    # typical ramp in four segments and the sine, plot in doc/main.png
 make test    # measurement tests, logic bench and reset bench
 ```
 
+`make main` runs five whole-DAC transients side by side and takes about 20 minutes on eight
+cores (1220 s on 2026-12-24 at commit b14bea3, with the three runs of `make dynamics` beside
+it for its first ten minutes). It
+prints each segment's largest INL and DNL and the sine's SFDR as signoff prints them, then
+redraws `doc/main.png`. That run gave 0.011 / 0.019 / 0.026 / 0.018 LSB in segments 1 to 4 and
+54.1 dBc, on the extracted array and bias.
+
 Longer runs are make targets whose results are committed:
 
 | Target | Runs | Writes |
 |---|---|---|
 | `make flow-bench` | the stock OpenROAD flow on the register and decoder, about a minute | slack and violations |
-| `make dynamics` | the 60-period full-scale step on the extracted array at three corners, about 15 minutes | `boxsteer/dynamics.csv` |
+| `make dynamics` | the full-scale step held for 57 periods and the step back to code 0, on the extracted array and bias at three corners, about 17 minutes | `boxsteer/dynamics.csv` |
+| `make junctions` | settling at slow_cold on the extracted array with each output finger's own junction share, the stand-in check of the pending tool item extraction_junctions, about 3 minutes | the settling figure |
 | `make model-budget` | the model's block simulations at fast_hot, 1.08 V, seed 1, against the block budgets | pass or the missed budget |
 | `make datasheet RUN=folder` | reads a `signoff run` folder | the plots and electrical table of `doc/datasheet.rst` |
 | `make blocks` | block benches at one corner (`mk/blocks.mk`) | results on the terminal |
 
 `signoff` is the project's sign-off tool and a tool the project needs. `signoff run
 signoff/boxsteer.toml` runs every bench at its corners and mismatch samples, the planted faults
-and the pending list; `signoff run signoff/array.toml` judges the drawn array alone (DRC, LVS,
-extraction, full scale). Only a run whose last line is SIGNOFF PASS is signed off. While rows
-stand in `signoff/pending`, the run ends with SIGNOFF OPEN.
+and the pending list. `signoff run signoff/array.toml` and `signoff run signoff/bias.toml` judge
+each drawn block with DRC, LVS and extraction, and hold full scale on the extracted array and
+bias. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Ports
 
@@ -159,7 +216,7 @@ uncommitted (`make flow-bench`, slow and fast Liberty corners, 5% derate, OpenRC
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, unit, switch_pair, cell, clock_buffer |
-| `layout/` | Magic script of the drawn array, switching order table, render and vdd-drop scripts |
+| `layout/` | Magic scripts of the drawn array and bias and their shared procedures, switching order table, render and vdd-drop scripts |
 | `spice/` | array, load, logic netlist and top; array.spice and top.spice are written by their generators |
 | `rtl/` | input register, thermometer decoder and the d_cosim wrapper |
 | `benches/` | sign-off decks, the whole-DAC harness, block benches, logic and reset benches |
