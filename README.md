@@ -137,7 +137,7 @@ with the locked files beside it, so each lock check compared the copies:
 | `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
 | `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
 
-Nothing of the specification's rows is open. Three rows of the project's own stay in
+No row of the specification is open. Three rows of the project's own stay in
 `signoff/pending` and gate nothing. The cell row and its configuration are not built yet, so the
 cells and the clock buffer are still schematics with estimated wires. One load misses its own
 block budget of 225 to 275 ohm at two crossings, while every row is met there. The tool item
