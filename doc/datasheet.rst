@@ -285,7 +285,8 @@ Open items
 - The cells and the clock buffer are schematics with estimated wire loads until the cell row
   is drawn (``signoff/pending``).
 - The extracted netlist lumps the output's Metal1 junction on one device per side, which makes
-  settling read long: 6.95 ns at slow_cold with each finger's own share (``make junctions``)
+  settling read long: 6.95 ns at slow_cold with each finger's own share (``make junctions`` at
+  commit 8d19142, extracted array and bias)
   against the sign-off figure above (``signoff/pending``, tool item).
 - The rppd loads leave 225 to 275 ohm at two crossings (224.1 and 279.2 ohm).
 - The whole CI run of commit c5352e1 took 31 minutes on eight cores, a minute over the

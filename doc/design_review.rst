@@ -351,7 +351,8 @@ Review of the drawn array, the model and the flow
        scratch run only.
      - ``make junctions`` runs settling at slow_cold on the same extraction with each output
        finger's own share (``boxsteer/junctions.py``).
-     - ``make junctions``: 6.95 ns at slow_cold against 8.40 ns signed off; the figure stands
+     - ``make junctions`` (commit 8d19142): 6.95 ns at slow_cold against 8.40 ns signed off
+       (CI run of commit c5352e1); the figure stands
        in the pending row ``extraction_junctions`` and in the README;
        ``tests/test_junctions.py``
    * - D2

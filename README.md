@@ -54,7 +54,7 @@ nothing to compare; `signoff lock` in the work tree passed.
 | monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array and bias, DC bench |
 | dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 at every corner | three corners at 1.08 V | extracted array and bias, DC bench |
 | settling | 10 ns | 8.40 / 7.62 / 7.27 ns | slow_cold / tt / fast_hot | extracted array and bias |
-| settling, junction stand-in | | 6.95 ns (`make junctions`, each output finger's own junction share) | slow_cold | extracted array and bias |
+| settling, junction stand-in | | 6.95 ns (`make junctions` on 2026-12-24 at commit 8d19142, each output finger's own junction share) | slow_cold | extracted array and bias |
 | kick (budget 20 mV) | | 4.7 / 2.5 / 1.2 mV | slow_cold / tt / fast_hot | extracted array and bias |
 | glitch (stretch) | 2 pV s | 0.148 / 0.202 / 0.220 pV s; tail excursion 23.4 / 18.9 / 19.6 mV | slow_cold / tt / fast_hot | extracted array and bias |
 | function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array and bias |
