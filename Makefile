@@ -15,11 +15,15 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 
 # GENERATED SPICE
-# array.spice, top.spice and start.spice are committed; this target rewrites them from their generators.
-spice:
+# array.spice, cell_row.spice, top.spice and start.spice are committed; this target rewrites them
+# from their generators. The row's resistance extraction is reduced for the whole-DAC benches,
+# and the nodesets take their names from the reduced netlist that they start.
+spice: netlists layout
 	$(PYTHON) spice/array.py
 	$(PYTHON) spice/top.py
-	$(PYTHON) benches/start.py
+	signoff extract layout/extract.toml cell_row
+	$(PYTHON) -m boxsteer.reduce build/extracted/cell_row.spice build/reduced/cell_row.spice
+	$(PYTHON) benches/start.py build/reduced/cell_row.spice
 
 # PYTHON PACKAGES
 setup: build/setup.done

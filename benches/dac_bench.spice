@@ -2,6 +2,7 @@
 * that d carries in period n, before it includes this file.
 
 .include $ROOT/spice/array.spice
+.include $ROOT/spice/cell_row.spice
 .include $ROOT/spice/load.spice
 .include $ROOT/spice/logic.spice
 .include $ROOT/spice/top.spice

@@ -111,6 +111,51 @@ def decode_periods(time, clk, bits, skip=SKIP_PERIODS):
     return periods
 
 
+# GATE TIMING
+
+def gate_steps(time, clk, gates, level, skip=SKIP_PERIODS):
+    """Delay from each falling clk edge at which the gates switch to every gate's crossing of
+    level, as a list of (edge, {name: delay}).
+
+    An edge counts when any gate crosses before the next falling edge, and then every gate must
+    cross exactly once.
+    """
+    time = check_time(time)
+    clk = np.asarray(clk, dtype=float)
+    rising, falling = clock_edges(time, clk)
+    falling = falling[falling >= time[0] + skip * clock_period(rising)]
+    if not gates:
+        raise MeasurementError("no gate waveforms")
+    found = {name: np.sort(np.concatenate(crossings(time, np.asarray(v, dtype=float), level)))
+             for name, v in gates.items()}
+
+    steps = []
+    for edge, stop in zip(falling, list(falling[1:]) + [time[-1]]):
+        delays = {}
+        for name, at in found.items():
+            inside = at[(at > edge) & (at <= stop)]
+            if inside.size > 1:
+                raise MeasurementError(f"{name} crosses {inside.size} times after the edge "
+                                       f"at {edge * 1e9:.3f} ns")
+            if inside.size:
+                delays[name] = float(inside[0] - edge)
+        if delays:
+            missing = sorted(set(gates) - set(delays))
+            if missing:
+                raise MeasurementError(f"{', '.join(missing)} did not switch at the edge at "
+                                       f"{edge * 1e9:.3f} ns")
+            steps.append((float(edge), delays))
+    return steps
+
+
+def spread(delays):
+    """Largest minus smallest delay, in s."""
+    values = np.array(list(delays.values()), dtype=float)
+    if values.size < 2:
+        raise MeasurementError("a spread needs two or more delays")
+    return float(np.ptp(values))
+
+
 # AVERAGES AND AREAS
 
 def segment(time, v, start, stop):

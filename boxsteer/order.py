@@ -54,7 +54,8 @@ def row_order():
 
 def write_table(path=TABLE, order=None):
     order = switching_order() if order is None else order
-    lines = ["# Written by python3 -m boxsteer.order; read by layout/array.tcl and boxsteer/order.py.",
+    lines = ["# Written by python3 -m boxsteer.order; read by layout/array.tcl, layout/cell_row.tcl "
+             "and boxsteer/order.py.",
              "# entry quad_row quad_column: entries 0 to 62 are the unary cells in the order they",
              "# turn on, entry 63 is the quad of the LSB cells and the dummy unit."]
     lines += [f"{entry} {row} {column}" for entry, (row, column) in enumerate(order)]

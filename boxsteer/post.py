@@ -13,6 +13,7 @@ BITS = [f"v(d{bit})" for bit in range(8)]
 RAMP_CODES = 64
 SINE_LENGTH = 32
 SINE_BIN = 3
+CELLS = 65
 INL_LIMIT = 1.0
 DNL_LIMIT = 0.5
 DNL_QUARTER = 0.25
@@ -56,7 +57,7 @@ class Transient:
 
 # A whole-DAC run whose operating point fell back to source stepping's failure or to
 # ngspice's transient operating point leaves the cell latches undefined.
-WHOLE_DAC = {"ramp", "function", "settling", "glitch", "sine", "power"}
+WHOLE_DAC = {"ramp", "function", "settling", "glitch", "sine", "power", "spread"}
 FALLBACK = re.compile(r"source stepping failed|transient op", re.I)
 
 
@@ -195,6 +196,27 @@ def power(path):
     return {"power_mw": measure.supply_power(time, current, vdd, rising[0], rising[-1]) * 1e3}
 
 
+def gate_spread(path):
+    vdd = float(environment("SIGNOFF_VDD"))
+    names = [f"xdac.{gate}{cell}_edge" for cell in range(CELLS) for gate in ("gp", "gn")]
+    record = read_record(path)
+    columns = require(record, ["time", "v(clk)", *names], str(path))
+    gates = dict(zip(names, columns[2:]))
+    steps = measure.gate_steps(columns[0], columns[1], gates, vdd / 2)
+    if len(steps) != 2:
+        raise MeasurementError(f"{path}: {len(steps)} switching edges, expected the on and "
+                               "the off step")
+
+    figures = {}
+    for label, (_, delays) in zip(("on", "off"), steps):
+        for gate in ("gp", "gn"):
+            share = {name: delay for name, delay in delays.items() if f".{gate}" in name}
+            figures[f"{label}_{gate}_ps"] = measure.spread(share) * 1e12
+    figures["spread_ps"] = max(figures.values())
+    figures["delay_ps"] = max(max(delays.values()) for _, delays in steps) * 1e12
+    return figures
+
+
 BENCHES = {
     "linearity": linearity,
     "ramp": ramp,
@@ -203,6 +225,7 @@ BENCHES = {
     "glitch": glitch,
     "sine": sine,
     "power": power,
+    "spread": gate_spread,
 }
 
 

@@ -46,7 +46,7 @@ run that now covers it. A finding whose part is not built yet says so, and its r
      - Ramp in four segments of 64 codes. Faults aimed at ``full_scale``, ``logic_bench``, the
        array's LVS and ``make model-budget``, which runs the model's block simulations at
        fast_hot and seed 1 in about 5 s. A unit cascode drawn at 0.13 um left the unit at
-       38.8 Mohm there, inside its 20 Mohm budget, so the planted model fault is a unit source
+       38.8 Mohm there (schematic, make model-budget on a patched scratch copy), inside its 20 Mohm budget, so the planted model fault is a unit source
        drawn in a 36th of its area, which the budget check reads as 2.3% unit sigma.
      - bench times in the README from the CI run of commit 018be92 (48 minutes, over the
        30-minute aim); the three faults of the models configuration passed there in 43 s
@@ -304,19 +304,23 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - serious
      - In-row gate runs of 0 to 40 um add 17 ps of delay spread.
      - Every in-row gate run drawn to one length, one 20 ps total on the extracted row.
-     - not built yet (cell row)
+     - spread row of ``signoff/cell_row.toml`` (``benches/spread.sp``, ``boxsteer.post spread``),
+       RUN_SPREAD; ``layout/cell_row.tcl`` draws every lane 36 um long;
+       ``tests/test_measure.py`` and ``tests/test_post.py`` (known delays, slow cell first or
+       last, a missing gate, one step only, a garbled record)
    * - R23
      - serious
      - Nodesets on schematic names are ignored inside an extracted block, and a run that falls
        back to ngspice's transient operating point still gives figures.
      - Every whole-DAC post step reads the ngspice log and fails a run with a failed source
        stepping or the transient operating point. The nodesets of the drawn bias's inner nodes
-       use the names that its extraction keeps. The generator for the cell row's extracted
-       names comes with the row.
+       use the names that its extraction keeps. ``benches/start.py`` writes the latch and clock
+       buffer nodesets from the reduced extraction of the row and stops on a missing name.
      - ``tests/test_post.py`` (logs with either fallback, a missing and an empty log fail); the
        check refused the first settling run at slow_cold with the drawn bias
-       (``doc/failures.rst``) and passed every whole-DAC run of the CI run of commit c5352e1;
-       the row's half is not built yet
+       (``doc/failures.rst``) and passed every whole-DAC run of RUN_CI, with the array, the
+       bias and the row extracted; ``tests/test_start.py`` (a missing latch or clock name
+       stops, a missing or empty netlist stops)
    * - R24
      - minor
      - The 10-bit bias would share the name bias.
@@ -326,12 +330,15 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - minor
      - Capacitance-only extraction leaves line resistance out of the row's skew.
      - The cell row is extracted with ``parasitics = "rc"``.
-     - not built yet (cell row)
+     - ``signoff/cell_row.toml`` and ``signoff/boxsteer.toml``; the reduction of Magic's
+       network keeps the resistance of the clock, decoder, gate and port lines
+       (``boxsteer/reduce.py``, ``tests/test_reduce.py``)
    * - R26
      - minor
      - A top level without estimated wires drops the logic-to-row feeds and clkr.
      - Estimated loads stay for every wire between drawn blocks and the logic.
-     - ``spice/top.py`` keeps them today; the row's part is not built yet
+     - ``spice/top.py``: decoder feeds (33 ohm, 8 fF), clkr (17.6 ohm, 14 fF), bias lines
+       (2 ohm, 1.6 fF) and the 5 um from the row to the array (1.5 ohm, 0.8 fF per gate)
 
 Review of the drawn array, the model and the flow
 -------------------------------------------------
@@ -359,7 +366,8 @@ Review of the drawn array, the model and the flow
      - minor
      - A drawn row whose lines cross vbp or vbc would enlarge the bias-line memory.
      - No bias line crosses the row's gate or clock lines. The model keeps the memory term.
-     - not built yet (cell row); the memory term from ``make dynamics``
+     - the row holds no bias line (``layout/cell_row.tcl``); function and ramp rows of RUN_CI;
+       the memory term from ``make dynamics``
    * - D3
      - minor
      - The datasheet came from another run than the README.

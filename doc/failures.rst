@@ -189,8 +189,8 @@ order on refactoring and met a zero pivot at the internal gate node of a unit so
 and the whole-DAC nodesets. In scratch runs at slow_cold and fast_hot (two seeds each, vdd
 1.08 V) every code agreed with the eight-point sweep within 0.12 uV in 44 to 53 s a run. In the
 CI run of commit 018be92 the 120 runs took 143 core-minutes against 204, but nine runs took
-150 to 445 s after falling back to gmin stepping, and fast_hot seed 38 was still running after
-13 minutes. The eight-point sweep, which converged directly in every seed of three earlier CI
+150 to 445 s after falling back to gmin stepping, and fast_hot seed 38 ended at signoff's
+30-minute time-out. The eight-point sweep, which converged directly in every seed of three earlier CI
 runs, is kept, and the allowance stays missed.
 
 Bias-line memory after a full-scale step
@@ -241,3 +241,42 @@ schematic bias converged from the nodesets at once. The bias's inner nodes start
 so ``benches/start.py`` now gives iref, replica and bias_n nodesets on lines through their three
 corner values. The 60-period step of ``make dynamics`` at every corner and the settling deck of
 ``make junctions`` at slow_cold then start without stepping.
+
+Gate lanes of the cell row coupled pair by pair
+-----------------------------------------------
+
+The first drawn row ran every in-row gate lane on Metal3 at 0.6 um pitch, gp and gn of one cell
+side by side. The extraction put 9 fF between the two, which switch in opposite directions, and
+5.5 to 6.6 fF between neighbouring cells' lanes, and the update-edge-to-gate spread read 54 ps
+at tt (one ``signoff sim`` run of the spread bench). The lanes now lie at 1.2 um pitch with a
+vdd shield above and below each, gp rises and leaves on Metal2 and gn on Metal4, and the spread
+fell to 20.5 ps at tt.
+
+No operating point on the row's full resistance network
+-------------------------------------------------------
+
+Magic's resistance extraction of the row holds about 19,600 resistors from 2 mohm to 3 Tohm,
+two thirds of them on vdd and vss. On it the spread bench at tt found no operating point
+("Transient op failed, timestep too small"), and the runs that converged took 1.5 to 3 times as
+long as on the schematic cells. ``boxsteer/reduce.py`` merges nodes joined by less than 1 ohm,
+the supply nets and the nets inside each cell and the clock buffer, and drops resistors over
+1 Mohm beside a lower path. It keeps every device, every capacitor and the resistance of the
+clock, decoder, gate and port lines, about 2,100 resistors. On the first drawn row the spread at
+tt read 20.8 ps with only the small and large resistors treated, 20.5 ps with the supplies merged
+and 20.5 ps fully reduced, and the fully reduced run took 207 s against 317 s (scratch
+``signoff sim`` runs). Every configuration simulates the reduced netlist through its
+``extracted`` key.
+
+Slow gate edges and a precharge kick in the drawn cell
+------------------------------------------------------
+
+With the first drawn cell, settling at slow_cold read 11.0 ns against the specification's
+10 ns, and the spread 20.5 ps at tt. The wiring inside the cell slowed the set-reset stage and
+the drivers (gp fell in 126 ps instead of 49 ps at tt), and the gp and gn tracks ran 0.2 um from
+the on and off tracks for about 6 um (1.44 fF each). on and off fall at every rising clock edge
+when the latch precharges, so they kicked gp by 8 mV, the tails by 2.7 mV and the output by
+1.5 LSB 10.7 ns after the update edge. Scratch runs on the extraction with the set-reset and
+driver devices doubled read 11.6 ps at tt and, with that coupling grounded as well, 8.54 ns at
+slow_cold. M24 to M27 and M32 to M35 now have two fingers each, and the cell's tracks were
+moved so that gp and gn run between state and state_b (0.14 and 0.22 fF left to the nets that
+move at precharge). The cell grew from 22.7 um to 25.5 um.

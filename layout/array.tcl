@@ -45,33 +45,6 @@ set stub_offsets {{5.9 6.45} {7.0 7.55}}  ;# gp on metal3 and gn on metal4, for 
 # DRAWING HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-# ORDER TABLE
-proc read_order {path} {
-    set file [open $path]
-    set places [dict create]
-    foreach line [split [read $file] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]} {
-            error "order table: bad line '$line'"
-        }
-        lassign $line entry row column
-        foreach value [list $entry $row $column] limit {63 7 7} {
-            if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
-                error "order table: value out of range in '$line'"
-            }
-        }
-        if {[dict exists $places $entry]} {error "order table: entry $entry given twice"}
-        dict for {other place} $places {
-            if {$place eq [list $row $column]} {error "order table: quad $row $column given twice"}
-        }
-        dict set places $entry [list $row $column]
-    }
-    close $file
-    if {[dict size $places] != 64} {error "order table: [dict size $places] entries, not 64"}
-    return $places
-}
-
 # DEVICES
 drc off
 snap internal

@@ -52,3 +52,30 @@ proc mos_cell {kind name width length fingers top_contact joined {coverage 100}}
         viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates $joined polycov $coverage]]
     sg13g2::sg13_lv_${kind}_draw [sg13g2::sg13_lv_${kind}_check $parameters]
 }
+
+# ORDER TABLE
+proc read_order {path} {
+    set file [open $path]
+    set places [dict create]
+    foreach line [split [read $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]} {
+            error "order table: bad line '$line'"
+        }
+        lassign $line entry row column
+        foreach value [list $entry $row $column] limit {63 7 7} {
+            if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
+                error "order table: value out of range in '$line'"
+            }
+        }
+        if {[dict exists $places $entry]} {error "order table: entry $entry given twice"}
+        dict for {other place} $places {
+            if {$place eq [list $row $column]} {error "order table: quad $row $column given twice"}
+        }
+        dict set places $entry [list $row $column]
+    }
+    close $file
+    if {[dict size $places] != 64} {error "order table: [dict size $places] entries, not 64"}
+    return $places
+}

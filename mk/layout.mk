@@ -3,7 +3,7 @@
 # build must never find an old GDS.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
-LAYOUTS := array bias
+LAYOUTS := array bias cell_row
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-picture

@@ -405,3 +405,68 @@ def test_power_of_a_sinking_supply_raises():
     time, current, rising = supply_case()
     with pytest.raises(MeasurementError):
         measure.supply_power(time, -current, 1.2, rising[0], rising[-1])
+
+
+# GATE TIMING
+
+def gate_wave(time, steps, level=HIGH, edge=20e-12):
+    """A gate that ramps between 0 and level, its midpoint at each (time, rising) of steps."""
+    wave = np.full(time.size, 0.0 if steps[0][1] else level)
+    for at, rising in steps:
+        start, stop = (0.0, level) if rising else (level, 0.0)
+        ramp = np.clip((time - at) / edge + 0.5, 0, 1)
+        wave = np.where(time >= at - edge / 2, start + (stop - start) * ramp, wave)
+    return wave
+
+
+UPDATE = FIRST_RISE + 3 * PERIOD + PERIOD / 2  # a falling edge after the skipped periods
+
+
+def gate_record(delays, dt=2e-12):
+    time = np.arange(0.0, UPDATE + PERIOD + 5e-9, dt)
+    gates = {name: gate_wave(time, [(UPDATE + delay, True)]) for name, delay in delays.items()}
+    return time, clock(time), gates
+
+
+def falling_edge_at_update(time):
+    _, falling = measure.clock_edges(time, clock(time))
+    return falling[np.argmin(np.abs(falling - UPDATE))]
+
+
+def test_gate_delays_and_spread():
+    time, clk, gates = gate_record({"a": 100e-12, "b": 130e-12})
+    steps = measure.gate_steps(time, clk, gates, HIGH / 2)
+    assert len(steps) == 1
+    edge, delays = steps[0]
+    assert edge == pytest.approx(falling_edge_at_update(time), abs=1e-12)
+    shift = UPDATE - edge
+    assert delays["a"] == pytest.approx(100e-12 + shift, abs=1e-12)
+    assert delays["b"] == pytest.approx(130e-12 + shift, abs=1e-12)
+    assert measure.spread(delays) == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_spread_is_largest_minus_smallest_in_both_orders():
+    assert measure.spread({"a": 5e-12, "b": 2e-12, "c": 9e-12}) == pytest.approx(7e-12)
+    assert measure.spread({"a": 9e-12, "b": 2e-12, "c": 5e-12}) == pytest.approx(7e-12)
+
+
+def test_gate_that_does_not_switch_fails():
+    time, clk, gates = gate_record({"a": 100e-12})
+    gates["b"] = np.zeros(time.size)
+    with pytest.raises(MeasurementError, match="b did not switch"):
+        measure.gate_steps(time, clk, gates, HIGH / 2)
+
+
+def test_gate_that_bounces_fails():
+    time, clk, _ = gate_record({})
+    gates = {"a": gate_wave(time, [(UPDATE + 100e-12, True), (UPDATE + 300e-12, False)])}
+    with pytest.raises(MeasurementError, match="crosses 2 times"):
+        measure.gate_steps(time, clk, gates, HIGH / 2)
+
+
+def test_gate_timing_needs_gates_and_two_delays():
+    time, clk, _ = gate_record({})
+    with pytest.raises(MeasurementError):
+        measure.gate_steps(time, clk, {}, HIGH / 2)
+    with pytest.raises(MeasurementError):
+        measure.spread({"a": 1e-12})

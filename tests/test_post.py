@@ -403,3 +403,63 @@ def test_linearity_needs_no_run_log(run_dir, capsys):
     (run_dir / "run.log").unlink()
     write_sweep(run_dir, np.zeros(256))
     assert figures("linearity", capsys)["in_limits"] == 1
+
+
+# SPREAD
+
+def spread_columns(on, off, dt=5e-12):
+    """Every gp falls and gn rises after the on edge, and back after the off edge, with the
+    delays of cell k given by on(k, gate) and off(k, gate)."""
+    from test_measure import clock, gate_wave
+    on_edge = FIRST_RISE + 3 * PERIOD + PERIOD / 2
+    off_edge = on_edge + 2 * PERIOD
+    time = np.arange(0.0, off_edge + PERIOD / 2, dt)
+    columns = {"time": time, "v(clk)": clock(time)}
+    for k in range(post.CELLS):
+        for gate in ("gp", "gn"):
+            rising = gate == "gn"
+            wave = gate_wave(time, [(on_edge + on(k, gate), rising), (off_edge + off(k, gate), not rising)])
+            columns[f"v(xdac.{gate}{k}_edge)"] = wave
+    return columns
+
+
+def test_spread_of_a_slow_cell(run_dir, capsys):
+    columns = spread_columns(lambda k, gate: 80e-12 + (12e-12 if k == 40 and gate == "gp" else 0),
+                             lambda k, gate: 90e-12 + (7e-12 if k == 3 and gate == "gn" else 0))
+    write_record(run_dir / "spread.dat", columns)
+    result = figures("spread", capsys)
+    assert result["on_gp_ps"] == pytest.approx(12, abs=0.5)
+    assert result["on_gn_ps"] == pytest.approx(0, abs=0.5)
+    assert result["off_gp_ps"] == pytest.approx(0, abs=0.5)
+    assert result["off_gn_ps"] == pytest.approx(7, abs=0.5)
+    assert result["spread_ps"] == pytest.approx(12, abs=0.5)
+
+
+def test_spread_takes_the_worst_step_in_either_order(run_dir, capsys):
+    columns = spread_columns(lambda k, gate: 80e-12 + (5e-12 if k == 0 else 0),
+                             lambda k, gate: 80e-12 + (15e-12 if k == 64 else 0))
+    write_record(run_dir / "spread.dat", columns)
+    assert figures("spread", capsys)["spread_ps"] == pytest.approx(15, abs=0.5)
+    columns = spread_columns(lambda k, gate: 80e-12 + (15e-12 if k == 64 else 0),
+                             lambda k, gate: 80e-12 + (5e-12 if k == 0 else 0))
+    write_record(run_dir / "spread.dat", columns)
+    assert figures("spread", capsys)["spread_ps"] == pytest.approx(15, abs=0.5)
+
+
+def test_spread_needs_both_steps_and_every_gate(run_dir, capsys):
+    columns = spread_columns(lambda k, gate: 80e-12, lambda k, gate: 80e-12)
+    del columns["v(xdac.gn17_edge)"]
+    write_record(run_dir / "spread.dat", columns)
+    fails("spread", capsys, "gn17_edge")
+
+    columns = spread_columns(lambda k, gate: 80e-12, lambda k, gate: 80e-12)
+    held = columns["time"] > FIRST_RISE + 5 * PERIOD
+    for k in range(post.CELLS):
+        for gate in ("gp", "gn"):
+            name = f"v(xdac.{gate}{k}_edge)"
+            columns[name] = np.where(held, columns[name][np.argmax(held)], columns[name])
+    write_record(run_dir / "spread.dat", columns)
+    fails("spread", capsys, "switching edges")
+
+    (run_dir / "spread.dat").write_text("time v(clk)\n0 garbled\n")
+    fails("spread", capsys)

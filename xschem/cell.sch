@@ -154,25 +154,25 @@ C {lab_pin.sym} 1280 480 0 1 {name=l90 lab=off}
 C {lab_pin.sym} 1280 540 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1280 510 0 1 {name=l92 lab=vss}
 T {drives the clear of state} 1200 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=M24 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 680 0 0 {name=l93 lab=on_b}
 C {lab_pin.sym} 1280 710 0 1 {name=l94 lab=state}
 C {lab_pin.sym} 1280 650 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1280 680 0 1 {name=l96 lab=vdd}
 T {set, one stage ahead of the clear} 1200 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 850 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 850 0 0 {name=M25 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 850 0 0 {name=l97 lab=off}
 C {lab_pin.sym} 1280 820 0 1 {name=l98 lab=state}
 C {lab_pin.sym} 1280 880 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1280 850 0 1 {name=l100 lab=vss}
 T {clear, one stage late} 1200 895 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1020 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1020 0 0 {name=M26 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 1020 0 0 {name=l101 lab=off_b}
 C {lab_pin.sym} 1280 1050 0 1 {name=l102 lab=state_b}
 C {lab_pin.sym} 1280 990 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1280 1020 0 1 {name=l104 lab=vdd}
 T {set, one stage ahead of the clear} 1200 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1190 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1190 0 0 {name=M27 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 1190 0 0 {name=l105 lab=on}
 C {lab_pin.sym} 1280 1160 0 1 {name=l106 lab=state_b}
 C {lab_pin.sym} 1280 1220 0 1 {name=l107 lab=vss}
@@ -205,25 +205,25 @@ C {lab_pin.sym} 1700 510 0 1 {name=l124 lab=vss}
 T {weak and long keeper} 1620 555 0 0 0.2 0.2 {}
 T {SWITCH DRIVERS} 2040 -140 0 0 0.3 0.3 {}
 T {Slower gate edges leave both switches off at ss and faster ones pull the tail down at ff, so keep both widths together.} 2040 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M32 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l125 lab=state}
 C {lab_pin.sym} 2120 -30 0 1 {name=l126 lab=gp}
 C {lab_pin.sym} 2120 30 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l128 lab=vss}
-T {gate falls first, sized for 40 fF of wire} 2040 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=M33 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate falls first; two fingers carry the drawn row's gate wiring} 2040 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=M33 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 170 0 0 {name=l129 lab=state}
 C {lab_pin.sym} 2120 200 0 1 {name=l130 lab=gp}
 C {lab_pin.sym} 2120 140 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 2120 170 0 1 {name=l132 lab=vdd}
 T {same width, so about half as strong and the gates cross low} 2040 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=M34 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 340 0 0 {name=l133 lab=state_b}
 C {lab_pin.sym} 2120 310 0 1 {name=l134 lab=gn}
 C {lab_pin.sym} 2120 370 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2120 340 0 1 {name=l136 lab=vss}
 T {as M32} 2040 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=M35 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 510 0 0 {name=l137 lab=state_b}
 C {lab_pin.sym} 2120 540 0 1 {name=l138 lab=gn}
 C {lab_pin.sym} 2120 480 0 1 {name=l139 lab=vdd}
