@@ -305,7 +305,7 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - In-row gate runs of 0 to 40 um add 17 ps of delay spread.
      - Every in-row gate run drawn to one length, one 20 ps total on the extracted row.
      - spread row of ``signoff/cell_row.toml`` (``benches/spread.sp``, ``boxsteer.post spread``),
-       RUN_SPREAD; ``layout/cell_row.tcl`` draws every lane 36 um long;
+       met at three corners in the CI run of commit b7ae09f; ``layout/cell_row.tcl`` draws every lane 36 um long;
        ``tests/test_measure.py`` and ``tests/test_post.py`` (known delays, slow cell first or
        last, a missing gate, one step only, a garbled record)
    * - R23
@@ -318,7 +318,7 @@ Third round: the bias and cell row drawn, and the 10-bit variant
        buffer nodesets from the reduced extraction of the row and stops on a missing name.
      - ``tests/test_post.py`` (logs with either fallback, a missing and an empty log fail); the
        check refused the first settling run at slow_cold with the drawn bias
-       (``doc/failures.rst``) and passed every whole-DAC run of RUN_CI, with the array, the
+       (``doc/failures.rst``) and passed every whole-DAC run of the CI run of commit b7ae09f, with the array, the
        bias and the row extracted; ``tests/test_start.py`` (a missing latch or clock name
        stops, a missing or empty netlist stops)
    * - R24
@@ -366,7 +366,7 @@ Review of the drawn array, the model and the flow
      - minor
      - A drawn row whose lines cross vbp or vbc would enlarge the bias-line memory.
      - No bias line crosses the row's gate or clock lines. The model keeps the memory term.
-     - the row holds no bias line (``layout/cell_row.tcl``); function and ramp rows of RUN_CI;
+     - the row holds no bias line (``layout/cell_row.tcl``); function and ramp rows of the CI run of commit b7ae09f;
        the memory term from ``make dynamics``
    * - D3
      - minor

@@ -24,19 +24,32 @@ the update edge, so the latency is half a period.
 
 ## Results
 
-The unit array of sources, cascodes and switch pairs and the bias are drawn in Magic
-(`layout/array.tcl`, `layout/bias.tcl`), each clean in DRC and LVS:
+The unit array of sources, cascodes and switch pairs, the bias and the cell row are drawn in
+Magic (`layout/array.tcl`, `layout/bias.tcl`, and `layout/cell_row.tcl` with the cell of
+`layout/cell.tcl` and the buffer of `layout/clock_buffer.tcl`), each clean in DRC and LVS:
 
 | Block | Size | Area | Configuration |
 |---|---|---|---|
 | array | 429.6 um by 163.6 um | 70,306 um2 | `signoff/array.toml` |
 | bias | 55.4 um by 43.8 um | 2,429.5 um2 | `signoff/bias.toml` |
+| cell row | 403.6 um by 63.5 um | 25,629 um2 | `signoff/cell_row.toml` |
 
 The bias builds its replica and the copy that feeds vbc from the unit's own 3 um by 3 um
 fingers, interdigitated in one n-well (A B B A A B B A A B) with a shorted dummy at each end,
 in the orientation of the array's sources. Its NMOS mirror is a common-centroid A B B A row.
 vdd, vss, iref, vbp and vbc are labelled on metal at its east edge, which faces the array's bias
 buses.
+
+The cell row sits under the array in the array's own x. Each of the 65 cells (5.6 um by
+25.5 um, one orientation) lies under the quad column whose gate channel carries its pair, in the
+order of the channel's tracks, so every gp and gn leaves the row's top edge right under its
+track. In the row each gate rises to its own Metal3 lane, 36 um long for every cell whatever its
+distance to the track, between two vdd shields; gp rises on Metal2 and gn on Metal4. The
+clock buffer takes the ninth slot of the fourth column, near the middle, and drives one 2 um
+Metal3 clkc line both ways under the cells. Below it run the 16 decoder lines and a tied-high
+and a tied-low line, and each cell taps its three lines by vias chosen from the switching-order
+table. TopMetal1 straps over the Metal1 rails carry vdd and vss, with a stack in every cell.
+No bias line enters the row.
 
 Every row whose deck holds the array or the bias simulates the netlists that signoff extracts
 from those layouts, labelled *extracted array and bias* below. The cells and the clock buffer
@@ -88,6 +101,33 @@ each, which makes settling read long; the stand-in row above gives each finger i
 Crossings of process, supply, temperature and passives are in `doc/crossings.rst`, the
 switching order, its gradient figures and the vdd drop across the array in
 `doc/error_budget.rst`.
+
+### Cell row (CI run of commit b7ae09f)
+
+A `.ci/run` on a clean clone of commit b7ae09f (CI=true, empty HOME) ended green with exit 0 in
+3762 s (62.7 minutes), 2.7 minutes over the 60 minutes that the drawn blocks allow. A niced
+release run and `make junctions` shared the machine during that run. All four configurations
+ended SIGNOFF PASS: boxsteer (spec 14 of 14, faults 3 of 3), array, bias and cell_row (DRC, LVS,
+pex, settling and spread at three corners, the row_taps layout fault caught at LVS). The rows
+below are extracted array, bias and row; the whole-DAC benches simulate the row's resistance
+extraction as reduced by `boxsteer/reduce.py` (`doc/failures.rst`). The deck of
+`signoff/cell_row.toml` drives the decoder lines from sources at vddd levels timed as the logic
+would; standard-cell line drivers were not tried in that analog configuration.
+
+| Row | Limit | Figure | Schematic cells (CI run of commit c5352e1) |
+|---|---|---|---|
+| spread (own row, `signoff/cell_row.toml`) | 20 ps | met at three corners; 12.2 / 19.6 / 9.6 ps at tt / slow_cold / fast_hot in scratch runs of the same netlist | 1.8 ps at tt (scratch) |
+| settling, slow_cold | 10 ns | 8.70 ns (`boxsteer.toml`), 8.73 ns (`cell_row.toml`) | 8.40 ns |
+| glitch | 2 pV s | 0.069 to 0.299 pV s | 0.148 to 0.220 pV s |
+| power, tt | 3 mW | 1.644 mW | 1.497 mW |
+| ramp | 0.5 LSB | largest 0.026 LSB | 0.026 LSB |
+| sine | 45 dBc | 54.1 dBc | 54.1 dBc |
+| settling, junction stand-in | | 7.23 ns (`make junctions`, commit b7ae09f) | 6.95 ns |
+
+`signoff run --release` at commit b7ae09f (clone beside shared/, niced under the CI run): array
+and bias SIGNOFF PASS; cell_row SIGNOFF FAIL only because its niced ngspice runs hit the
+20-minute time-out while the CI run held the cores; the boxsteer release run was stopped
+unfinished at the end of the session. The release runs of this commit are still to be recorded.
 
 ### Static linearity
 
