@@ -282,7 +282,7 @@ above it, and the two decoupling MIMs (outlined) at the top.
 Open items
 ----------
 
-- The cells and the clock buffer are schematics with estimated wire loads until the cell row
+- In the run of this datasheet the cells and the clock buffer were schematics with estimated wire loads; the cell row
   is drawn (``signoff/pending``).
 - The extracted netlist lumps the output's Metal1 junction on one device per side, which makes
   settling read long: 6.95 ns at slow_cold with each finger's own share (``make junctions`` at

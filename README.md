@@ -53,7 +53,7 @@ No bias line enters the row.
 
 Every row whose deck holds the array or the bias simulates the netlists that signoff extracts
 from those layouts, labelled *extracted array and bias* below. The cells and the clock buffer
-are schematics with estimated wire loads until the cell row is drawn. The full datasheet is
+were schematics with estimated wire loads in that run; the section Cell row below gives the figures with the row extracted (CI run of commit b7ae09f). The full datasheet is
 `doc/datasheet.rst`. The figures below come from one whole `.ci/run` on a clean clone of commit
 c5352e1 (CI=true, empty HOME), which took 31 minutes (1858 s) and ended SIGNOFF PASS for
 all three configurations. That clone had no `../shared` beside it, so its lock checks had
@@ -178,7 +178,7 @@ with the locked files beside it, so each lock check compared the copies:
 | `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
 
 No row of the specification is open. Three rows of the project's own stay in
-`signoff/pending` and gate nothing. The cell row and its configuration are not built yet, so the
+`signoff/pending` and gate nothing. In that run the cell row and its configuration were not built yet, so the
 cells and the clock buffer are still schematics with estimated wires. One load misses its own
 block budget of 225 to 275 ohm at two crossings, while every row is met there. The tool item
 extraction_junctions keeps the sign-off settling figures long (8.40 ns against 6.95 ns with
