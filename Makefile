@@ -1,6 +1,6 @@
 XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON = python3
-CELLS = bias unit switch_pair cell clock_buffer
+CELLS = bias unit switch_pair cell clock_buffer bias10 unit10
 SIGNOFF = signoff sim signoff/boxsteer.toml
 
 .PHONY: all netlists spice setup test main
@@ -36,7 +36,7 @@ build/setup.done: requirements.txt
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	$(MAKE) --no-print-directory logic-bench reset-bench
+	$(MAKE) --no-print-directory logic-bench logic10-bench reset-bench
 
 # MAIN JOB
 # The typical ramp, four segments of 64 codes side by side, and the sine, then the plot.

@@ -205,33 +205,33 @@ class Linearity:
         return int(np.count_nonzero(~np.isnan(self.dnl)))
 
 
-def integer_codes(codes):
+def integer_codes(codes, full_code=FULL_CODE):
     codes = np.asarray(codes, dtype=float)
     rounded = np.rint(codes)
     if np.any(np.abs(codes - rounded) > 1e-6):
         raise MeasurementError("codes are not integers")
-    if np.any(rounded < 0) or np.any(rounded > FULL_CODE):
-        raise MeasurementError(f"codes outside 0 to {FULL_CODE}")
+    if np.any(rounded < 0) or np.any(rounded > full_code):
+        raise MeasurementError(f"codes outside 0 to {full_code}")
     return rounded.astype(int)
 
 
-def check_polarity(zero, full):
+def check_polarity(zero, full, full_code=FULL_CODE):
     if not (full > 0 > zero):
         raise PolarityError(f"outp - outn is {zero * 1e3:.4g} mV at code 0 and "
-                            f"{full * 1e3:.4g} mV at code {FULL_CODE}; expected "
+                            f"{full * 1e3:.4g} mV at code {full_code}; expected "
                             "negative then positive (outp and outn swapped?)")
 
 
-def inl_dnl(codes, volts, endpoints=None):
+def inl_dnl(codes, volts, endpoints=None, full_code=FULL_CODE):
     """Endpoint-fit INL and DNL of outp - outn.
 
     Samples may come in any order and a code may repeat. The endpoint line runs
-    through the mean of the code 0 and code 255 samples unless endpoints gives
-    those two voltages. INL per code and DNL use the mean of each code, while
+    through the mean of the code 0 and full-code samples unless endpoints gives
+    those two voltages; full_code is 1023 for the 10-bit variant. INL per code and DNL use the mean of each code, while
     deviation keeps every sample, so a code that settles differently on its
     second visit still counts.
     """
-    codes = integer_codes(codes)
+    codes = integer_codes(codes, full_code)
     volts = np.asarray(volts, dtype=float)
     if codes.shape != volts.shape or codes.ndim != 1 or codes.size == 0:
         raise MeasurementError("codes and volts differ in shape or are empty")
@@ -241,12 +241,12 @@ def inl_dnl(codes, volts, endpoints=None):
     distinct = np.unique(codes)
     means = np.array([volts[codes == code].mean() for code in distinct])
     if endpoints is None:
-        if distinct[0] != 0 or distinct[-1] != FULL_CODE:
-            raise MeasurementError(f"codes 0 and {FULL_CODE} are needed for the endpoint fit")
+        if distinct[0] != 0 or distinct[-1] != full_code:
+            raise MeasurementError(f"codes 0 and {full_code} are needed for the endpoint fit")
         endpoints = (means[0], means[-1])
     zero, full = endpoints
-    check_polarity(zero, full)
-    lsb = (full - zero) / FULL_CODE
+    check_polarity(zero, full, full_code)
+    lsb = (full - zero) / full_code
 
     ideal = zero + lsb * distinct
     inl = (means - ideal) / lsb

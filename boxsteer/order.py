@@ -98,18 +98,22 @@ def quadratic(error):
     return gradient
 
 
-def transfer(order, gradient):
-    """Differential output at every code, in units, each quad's units scaled by its gradient."""
-    msb = np.array([4 * (1 + gradient(*order[entry])) for entry in range(MSB_CELLS)])
+def transfer(order, gradient, lsb_bits=2):
+    """Differential output at every code, in units, each group's units scaled by its gradient.
+    Both segmentations share the table: 2 LSB bits give quads of 4 units, 4 give groups of 16."""
+    group = 1 << lsb_bits
+    msb = np.array([group * (1 + gradient(*order[entry])) for entry in range(MSB_CELLS)])
     lsb_scale = 1 + gradient(*order[MSB_CELLS])
-    codes = np.arange(256)
+    codes = np.arange(64 * group)
     running = np.concatenate([[0.0], np.cumsum(msb)])
-    on = running[codes >> 2] + lsb_scale * ((codes & 1) + 2 * ((codes >> 1) & 1))
+    on = running[codes >> lsb_bits] + lsb_scale * (codes & (group - 1))
     return 2 * on - on[-1]
 
 
-def gradient_inl(order, gradient):
-    return inl_dnl(np.arange(256), transfer(order, gradient)).inl_max
+def gradient_inl(order, gradient, lsb_bits=2):
+    transfer_curve = transfer(order, gradient, lsb_bits)
+    return inl_dnl(np.arange(transfer_curve.size), transfer_curve,
+                   full_code=transfer_curve.size - 1).inl_max
 
 
 # COMMAND LINE
@@ -127,8 +131,11 @@ def main(argv=None):
              ("linear 0.9% diagonal", linear(0.009, 1, 1)),
              ("linear 0.9% antidiagonal", linear(0.009, 1, -1)),
              ("quadratic 0.9% at corner", quadratic(0.009))]
-    for name, gradient in cases:
-        print(f"{name:27s} {gradient_inl(drawn, gradient):11.3f} {gradient_inl(plain, gradient):11.3f}")
+    for lsb_bits, title in ((2, "8-bit, quads of 4 units"), (4, "10-bit, groups of 16 units")):
+        print(title)
+        for name, gradient in cases:
+            print(f"{name:27s} {gradient_inl(drawn, gradient, lsb_bits):11.3f} "
+                  f"{gradient_inl(plain, gradient, lsb_bits):11.3f}")
     return 0
 
 

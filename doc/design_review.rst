@@ -294,12 +294,15 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - serious
      - 10-bit settling needs 7.6 time constants, 10.1 ns on the 8-bit array's figures.
      - Own settling budget of the variant.
-     - not built yet
+     - not built yet: the 10-bit settling bench and the output time constant are still to come;
+       array10's outp and outn lines are not estimated yet (``variant_10bit`` in
+       ``signoff/pending``)
    * - R21
      - serious
      - The 10-bit benches would bring the CI run to its 120-minute limit.
      - Each 10-bit bench is timed before its configuration enters ``signoff/``.
-     - not built yet
+     - not built yet: no 10-bit bench is timed and ``signoff/boxsteer10.toml`` is not in
+       ``signoff/``, so the CI run carries the 8-bit configurations alone
    * - R22
      - serious
      - In-row gate runs of 0 to 40 um add 17 ps of delay spread.
@@ -325,7 +328,7 @@ Third round: the bias and cell row drawn, and the 10-bit variant
      - minor
      - The 10-bit bias would share the name bias.
      - It is named bias10.
-     - not built yet
+     - ``xschem/bias10.sch``, subcircuit bias10, beside the 8-bit ``xschem/bias.sch`` (reading)
    * - R25
      - minor
      - Capacitance-only extraction leaves line resistance out of the row's skew.

@@ -164,3 +164,31 @@ At 1.2 V the array draws 1.020 mA and the bias about 20 uA, which is 1.25 mW. Th
 the clock buffer add about 0.24 mW at 50 MHz (``benches/blocks/cell.sp`` at tt, which switches
 more often than random codes do). The estimate is 1.5 mW against the specification's 3 mW. *Schematic* (``power``, CI run,
 32 random codes): 1.453 mW on vdd at tt.
+
+10-bit variant
+--------------
+
+The 10-bit unit carries 1 uA, a quarter of the 8-bit unit, at the same current density, so
+vbp, vbc and the headroom stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - Figure
+   * - Unit sigma(I)/I
+     - 1%, a 90th-percentile INL near 1.22 sqrt(1023) x 1% = 0.39 LSB and a DNL sigma at the
+       MSB carry of sqrt(31) x 1% = 0.056 LSB
+     - 0.76% at tt and 0.78% at ss, -40 C, from 64 units of ``benches/blocks/bias10.sp`` with
+       the kit's mismatch library (schematic, run of 2026-12-24). The 2 um by 4 um source has
+       8 um2, so Pelgrom alone gives about 0.75%.
+   * - Unit Rout, worst corner
+     - 130 Mohm, a single-ended bow R N^2 / (4 Rimp) of 0.5 LSB with N = 1023
+     - 207 Mohm at ff, 125 C, 1.08 V (same bench and run)
+   * - Unit current
+     - 1 uA within 2% at every corner
+     - 1.0022 to 1.0049 uA at tt, ss -40 C and ff 125 C (same bench and run)
+   * - Effective output time constant, slow_cold
+     - 1.2 ns, because 0.5 LSB takes ln(2046) = 7.6 time constants against 6.2 at 8 bits
+     - not measured yet: no 10-bit settling bench is built

@@ -30,6 +30,7 @@ block-files: $(BLOCK_DIR)/cells.spice
 	@echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' \
 	  > $(BLOCK_DIR)/stdcells.spice
 	@ln -sfn $(abspath build/logic) $(BLOCK_DIR)/logic_library
+	@ln -sfn $(abspath build/logic10) $(BLOCK_DIR)/logic10_library
 	@ln -sfn $(abspath spice) $(BLOCK_DIR)/spice
 
 blocks: block-files logic

@@ -470,3 +470,22 @@ def test_gate_timing_needs_gates_and_two_delays():
         measure.gate_steps(time, clk, {}, HIGH / 2)
     with pytest.raises(MeasurementError):
         measure.spread({"a": 1e-12})
+
+
+# TEN-BIT CODES
+
+def test_ten_bit_inl_dnl_known_answer():
+    codes = np.arange(1024)
+    volts = -0.25 + 0.5 * codes / 1023
+    volts[512] += 0.5 / 1023 * 0.3
+    result = measure.inl_dnl(codes, volts, full_code=1023)
+    assert result.inl_max == pytest.approx(0.3, rel=1e-6)
+    assert result.dnl[512] == pytest.approx(0.3, rel=1e-6)
+    assert result.dnl[513] == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_ten_bit_codes_past_full_scale_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_dnl(np.arange(1025), np.linspace(-0.25, 0.25, 1025), full_code=1023)
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_dnl(np.arange(1023), np.linspace(-0.25, 0.25, 1023), full_code=1023)

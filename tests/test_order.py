@@ -40,6 +40,27 @@ def test_lsb_quad_scales_lsb_cells():
     assert order.gradient_inl(drawn, gradient) == pytest.approx(75.6 / 255.3, rel=1e-9)
 
 
+def test_ten_bit_one_cell_high():
+    # Cell 0 carries 16 (1 + d) units: the largest INL is 16112 d / (1023 + 16 d), at code 16
+    drawn, gradient = defects({0: 0.01})
+    assert order.gradient_inl(drawn, gradient, lsb_bits=4) == pytest.approx(161.12 / 1023.16, rel=1e-9)
+
+
+def test_ten_bit_worst_of_two_cells_both_ways():
+    # Errors a at cell 0 and b at cell 31 give 8176 (a + b) / F at code 512 and
+    # (16112 a - 256 b) / F at code 16, with F = 1023 + 16 a + 16 b
+    drawn, gradient = defects({0: 0.01, 31: 0.03})
+    assert order.gradient_inl(drawn, gradient, lsb_bits=4) == pytest.approx(327.04 / 1023.64, rel=1e-9)
+    drawn, gradient = defects({0: 0.03, 31: 0.01})
+    assert order.gradient_inl(drawn, gradient, lsb_bits=4) == pytest.approx(480.8 / 1023.64, rel=1e-9)
+
+
+def test_ten_bit_lsb_group_scales_lsb_cells():
+    # With the LSB group at 1.1, F = 1008 + 16.5 and codes 15 and 1008 sit 1512 / F off the line
+    drawn, gradient = defects({63: 0.1})
+    assert order.gradient_inl(drawn, gradient, lsb_bits=4) == pytest.approx(1512 / 1024.5, rel=1e-9)
+
+
 def test_no_gradient_no_error():
     assert order.gradient_inl(order.switching_order(), order.linear(0.0)) == pytest.approx(0, abs=1e-12)
 

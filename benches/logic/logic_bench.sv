@@ -1,49 +1,64 @@
 // Self-checking testbench of the input register and thermometer decoder.
 `timescale 1ns / 1ps
 
-module logic_bench;
+module logic_bench #(
+  parameter int unsigned LsbBits = 2  // 2 for the 8-bit wrapper, 4 for the 10-bit one
+);
 
-  localparam int unsigned Codes = 256;
+  localparam int unsigned CodeBits = LsbBits + 6;
+  localparam int unsigned LineBits = LsbBits + 14;
+  localparam int unsigned Codes = 2 ** CodeBits;
   localparam int unsigned ShuffledPasses = 4;
   localparam int unsigned ResetInterval = 37;  // codes between resets in the shuffled passes
   localparam logic [31:0] Seed = 32'h2545_f491;
   localparam int unsigned ReportLimit = 20;
+  localparam logic [CodeBits-1:0] Alternating = CodeBits'(10'h2aa);
+  localparam logic [CodeBits-1:0] Scramble = CodeBits'(10'h25a);
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic [7:0] d = 8'd0;
-  logic [9:0] in;
-  logic [15:0] out;
+  logic [CodeBits-1:0] d = '0;
+  logic [CodeBits+1:0] in;
+  logic [LineBits-1:0] out;
   logic [7:1] row;
   logic [6:0] col;
-  logic [1:0] lsb;
+  logic [LsbBits-1:0] lsb;
 
   int unsigned failures = 0;
   int unsigned checks = 0;
   logic [31:0] random_state = Seed;
-  logic [7:0] order [Codes];
+  logic [CodeBits-1:0] order [Codes];
 
   // DEVICE UNDER TEST
   assign in = {rst_n, clk, d};
   assign {lsb, col, row} = out;
 
-  boxsteer_cosim dut (
-    .in  (in),
-    .out (out)
-  );
+  if (LsbBits == 2) begin : eight_bit
+    boxsteer_cosim dut (
+      .in  (in),
+      .out (out)
+    );
+  end else begin : ten_bit
+    boxsteer10_cosim dut (
+      .in  (in),
+      .out (out)
+    );
+  end
 
   // REFERENCE
   // The reference works from the unary cell count. Row i is asserted once the
   // code asks for at least 8 * i cells, column j once the partial row holds
   // more than j cells.
-  function automatic logic [15:0] expected_lines(input logic [7:0] code);
+  function automatic logic [LineBits-1:0] expected_lines(input logic [CodeBits-1:0] code);
     int unsigned unary;
     logic [7:1] row_expected;
     logic [6:0] col_expected;
-    unary = int'(code) / 4;
+    logic [LsbBits-1:0] lsb_expected;
+    unary = int'(code) >> LsbBits;
     for (int i = 1; i <= 7; i++) row_expected[i] = unary >= 8 * i;
     for (int j = 0; j <= 6; j++) col_expected[j] = unary - 8 * (unary / 8) > j;
-    return {2'(code % 4), col_expected, row_expected};
+    lsb_expected = LsbBits'(int'(code) % 2 ** LsbBits);
+    return {lsb_expected, col_expected, row_expected};
   endfunction
 
   // Unary cells that the array turns on for the present lines
@@ -70,22 +85,22 @@ module logic_bench;
   endfunction
 
   // CHECKS
-  task automatic check(input logic [7:0] code, input string step);
-    logic [15:0] expected;
+  task automatic check(input logic [CodeBits-1:0] code, input string step);
+    logic [LineBits-1:0] expected;
     expected = expected_lines(code);
     checks++;
-    if (out !== expected || cells_on() != int'(code) / 4) begin
+    if (out !== expected || cells_on() != int'(code) >> LsbBits) begin
       failures++;
       if (failures <= ReportLimit)
         $fdisplay(32'h8000_0002,
                   "logic_bench: %s code %0d at %0d ns: row %b col %b lsb %b, expected %b %b %b, %0d cells on",
-                  step, code, $time, row, col, lsb, expected[6:0], expected[13:7], expected[15:14], cells_on());
+                  step, code, $time, row, col, lsb, expected[6:0], expected[13:7], expected[LineBits-1:14], cells_on());
     end
   endtask
 
   // One clock period that loads the code, then checks that the register
   // holds it while d moves and clk falls.
-  task automatic load(input logic [7:0] code);
+  task automatic load(input logic [CodeBits-1:0] code);
     d = code;
     #5 clk = 1'b1;
     #1 check(code, "load");
@@ -93,30 +108,30 @@ module logic_bench;
     #2 check(code, "hold with d changed");
     #2 clk = 1'b0;
     #1 check(code, "hold after falling edge");
-    d = code ^ 8'h5a;
+    d = code ^ Scramble;
     #9;
   endtask
 
   // Reset is asserted and released away from the clock edges. A rising edge
   // while it is asserted must not load d.
-  task automatic reset_cycle(input logic [7:0] code);
+  task automatic reset_cycle(input logic [CodeBits-1:0] code);
     #3 rst_n = 1'b0;
-    #1 check(8'd0, "reset asserted");
+    #1 check('0, "reset asserted");
     d = code;
     #1 clk = 1'b1;
-    #1 check(8'd0, "edge during reset");
+    #1 check('0, "edge during reset");
     #2 clk = 1'b0;
     #3 rst_n = 1'b1;
-    #1 check(8'd0, "reset released");
+    #1 check('0, "reset released");
     #8;
   endtask
 
   task automatic shuffle();
-    logic [7:0] pick;
-    logic [7:0] swap;
+    logic [CodeBits-1:0] pick;
+    logic [CodeBits-1:0] swap;
     for (int i = Codes - 1; i > 0; i--) begin
       random_state = next_random(random_state);
-      pick = 8'(random_state % (i + 1));
+      pick = CodeBits'(random_state % (i + 1));
       swap = order[i];
       order[i] = order[pick];
       order[pick] = swap;
@@ -126,15 +141,15 @@ module logic_bench;
   // SEQUENCE
   initial begin
     #10 rst_n = 1'b1;
-    load(8'd255);
-    reset_cycle(8'd255);
+    load('1);
+    reset_cycle('1);
 
     // Codes in order
-    for (int code = 0; code < Codes; code++) load(8'(code));
-    reset_cycle(8'd170);
+    for (int code = 0; code < Codes; code++) load(CodeBits'(code));
+    reset_cycle(Alternating);
 
     // Shuffled codes with resets in between
-    for (int i = 0; i < Codes; i++) order[i] = 8'(i);
+    for (int i = 0; i < Codes; i++) order[i] = CodeBits'(i);
     for (int pass = 0; pass < ShuffledPasses; pass++) begin
       shuffle();
       for (int i = 0; i < Codes; i++) begin

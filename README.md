@@ -124,6 +124,9 @@ would; standard-cell line drivers were not tried in that analog configuration.
 | sine | 45 dBc | 54.1 dBc | 54.1 dBc |
 | settling, junction stand-in | | 7.23 ns (`make junctions`, commit b7ae09f) | 6.95 ns |
 
+The next landing's own CI run, on a clean clone of commit 1d840d5 (which changed only text
+after b7ae09f), passed in 3485 s (58.1 minutes), within the 60 minutes.
+
 `signoff run --release` at commit b7ae09f (clone beside shared/, niced under the CI run): array
 and bias SIGNOFF PASS; cell_row SIGNOFF FAIL only because its niced ngspice runs hit the
 20-minute time-out while the CI run held the cores; the boxsteer release run was stopped
@@ -183,6 +186,72 @@ cells and the clock buffer are still schematics with estimated wires. One load m
 block budget of 225 to 275 ohm at two crossings, while every row is met there. The tool item
 extraction_junctions keeps the sign-off settling figures long (8.40 ns against 6.95 ns with
 each finger's own junction share at slow_cold).
+
+## 10-bit variant (first cut)
+
+The 10-bit version keeps the loads, the bias topology, the switch pair, the cell and the
+logic's structure, with 6+4 segmentation: 63 unary cells of 16 units of 1 uA and four binary
+cells of 1, 2, 4 and 8 units give 1023 units and 1.023 mA, the 8-bit swing on the same loads.
+A unary cell still carries 16 uA, so its switch pair, cell and driver are the 8-bit ones.
+
+```
+ d[9:0] --> register and decoder (LsbBits = 4) --> 63 row/column + 4 LSB lines --> 67 cells --> switch pairs --> outp/outn
+ iref --> bias10 (replica of ten unit10 sources) --> vbp, vbc --> 1023 unit10 sources in 64 groups of 16 tiles
+```
+
+| Block | File | State |
+|---|---|---|
+| unit10 | `xschem/unit10.sch` | source 2 u by 4 u, cascode 1.5 u by 0.5 u, the 8-bit current density |
+| bias10 | `xschem/bias10.sch` | the 8-bit bias with replica and copy of ten unit10 sources at 10 uA |
+| array10 | `spice/array10.spice`, written by `spice/array.py` | 64 groups of 16 tiles, the last with the 1, 2, 4 and 8 unit cells and a dummy; not drawn, no wire loads yet |
+| switching order | `layout/switching_order.txt` | the 8-bit table serves both, since both arrays are 8 by 8 groups |
+| logic | `rtl/`, parameter LsbBits | register and decoder of both widths in Verilator against the reference model |
+
+### Figures so far
+
+Block bench `benches/blocks/bias10.sp` (`make blocks BLOCK_BENCHES=bias10` with the corner on
+the command line), schematic, runs of 2026-12-24 on the work tree that became this commit:
+
+| Figure | Budget | tt, 27 C, 1.08 V | ss, -40 C, 1.08 V | ff, 125 C, 1.08 V | ff, 125 C, 1.32 V |
+|---|---|---|---|---|---|
+| unit current | 1 uA within 2% | 1.0025 uA | 1.0022 uA | 1.0033 uA | 1.0049 uA |
+| unit Rout at 0.5 to 0.6 V | 130 Mohm | 556 Mohm | 554 Mohm | 207 Mohm | 1573 Mohm |
+| sigma(I)/I of 64 units, kit mismatch library | 1% | 0.76% | 0.78% | | |
+| tail of a 16-unit group, switch on at 0.29 V | | 0.476 V | 0.580 V | 0.358 V | 0.358 V |
+
+The tail and the source and cascode voltages at ss match the 8-bit bench (0.580 V, 0.28 V and
+0.22 V), so the headroom is the 8-bit headroom.
+
+`make cells10` (`boxsteer/cells10.py`, not in CI) holds every tail of bias10 and the 1023
+unit10 sources at 0.5 V, with no switch pairs, in 40 seeds of the kit's mismatch library at
+each corner and 1.08 V, and sums the 67 cell currents as ideal outputs. Schematic, run of
+2026-12-24 on the work tree that became this commit, 3.7 minutes on six cores:
+
+| Corner | INL 1.0 and DNL 0.5 LSB | Monotonic | INL, largest | INL, median | DNL, largest | Unit sigma from the cells |
+|---|---|---|---|---|---|---|
+| tt | 40 of 40 | 40 of 40 | 0.331 LSB | 0.192 LSB | 0.181 LSB | 0.71% |
+| slow_cold | 40 of 40 | 40 of 40 | 0.375 LSB | 0.221 LSB | 0.205 LSB | 0.80% |
+| fast_hot | 40 of 40 | 40 of 40 | 0.287 LSB | 0.166 LSB | 0.157 LSB | 0.61% |
+
+It leaves out output conductance, the switch pairs and the loads, which the 10-bit DC bench of
+the configuration still has to add. A scratch operating point of bias10, array10 with every
+cell on outp and both loads gave 1.0247 mA full scale at ss, -40 C and 1.08 V.
+
+The logic of both widths builds in Verilator, and `make test` runs the self-checking bench of
+each against its reference model over every code, in sequence and shuffled with resets
+(`make logic-bench` and `make logic10-bench`, `failures = 0` in runs of 2026-12-24 on this work
+tree). The 10-bit d_cosim library is `make logic10`, outside `make all` since no CI bench loads it, and `spice/logic10.spice` holds its
+bridges and 18 line drivers; no 10-bit transistor bench uses it yet.
+
+The gradient check of `python3 -m boxsteer.order` reads the same table with groups of 16 units:
+0.29 LSB for a 0.9% diagonal gradient against 2.87 LSB in row order (model).
+
+### Not built yet
+
+`signoff/boxsteer10.toml` and its limits file, the 10-bit top and cell row, the whole-DAC,
+static, model and agreement benches, the planted fault and the bench timings are not built.
+The variant stands as one row, `variant_10bit`, in `signoff/pending`, and no 10-bit figure is
+signed off.
 
 ## Running it
 
@@ -255,9 +324,9 @@ uncommitted (`make flow-bench`, slow and fast Liberty corners, 5% derate, OpenRC
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, unit, switch_pair, cell, clock_buffer |
+| `xschem/` | leaf cells: bias, unit, switch_pair, cell, clock_buffer, and the 10-bit bias10 and unit10 |
 | `layout/` | Magic scripts of the drawn array and bias and their shared procedures, switching order table, render and vdd-drop scripts |
-| `spice/` | array, load, logic netlist and top; array.spice and top.spice are written by their generators |
+| `spice/` | array, array10, load, logic netlists and top; array.spice, array10.spice and top.spice are written by their generators |
 | `rtl/` | input register, thermometer decoder and the d_cosim wrapper |
 | `benches/` | sign-off decks, the whole-DAC harness, block benches, logic and reset benches |
 | `boxsteer/` | measurements behind the post steps, the model and its benches, the plots |
