@@ -1,11 +1,10 @@
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .blocks import ROOT, spiceinit
+from .blocks import ROOT, run_deck, spiceinit
 from .measure import MeasurementError, inl_dnl
 from .post import environment
 from .record import read_record, require
@@ -131,12 +130,7 @@ def run_one(folder, corner, seed):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     leaf_cells(folder)
-    (folder / "cells10.sp").write_text(deck(corner, seed))
-    result = subprocess.run(["ngspice", "-b", "cells10.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    (folder / "cells10.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"{folder}: ngspice exit {result.returncode}")
+    run_deck(deck(corner, seed), folder, "cells10")
     return figures(cell_currents(folder / "cells.dat"))
 
 
@@ -159,7 +153,7 @@ def main(argv=None):
         jobs = [(corner, seed) for corner in CORNERS for seed in SEEDS]
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(lambda job: run_one(argv[0], *job), jobs))
-    except (ValueError, subprocess.TimeoutExpired) as error:
+    except ValueError as error:
         print(f"boxsteer.cells10: {error}", file=sys.stderr)
         return 1
     print("corner     in limits  monotonic  INL max  INL med  DNL max  unit sigma %")

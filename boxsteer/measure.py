@@ -227,9 +227,9 @@ def inl_dnl(codes, volts, endpoints=None, full_code=FULL_CODE):
 
     Samples may come in any order and a code may repeat. The endpoint line runs
     through the mean of the code 0 and full-code samples unless endpoints gives
-    those two voltages; full_code is 1023 for the 10-bit variant. INL per code and DNL use the mean of each code, while
-    deviation keeps every sample, so a code that settles differently on its
-    second visit still counts.
+    those two voltages; full_code is 1023 for the 10-bit variant. INL per code
+    and DNL use the mean of each code, while deviation keeps every sample, so a
+    code that settles differently on its second visit still counts.
     """
     codes = integer_codes(codes, full_code)
     volts = np.asarray(volts, dtype=float)

@@ -235,7 +235,8 @@ each corner and 1.08 V, and sums the 67 cell currents as ideal outputs. Schemati
 
 It leaves out output conductance, the switch pairs and the loads, which the 10-bit DC bench of
 the configuration still has to add. A scratch operating point of bias10, array10 with every
-cell on outp and both loads gave 1.0247 mA full scale at ss, -40 C and 1.08 V.
+cell on outp and both loads (schematic, run of 2026-12-24, no committed bench) gave 1.0247 mA
+full scale at ss, -40 C and 1.08 V.
 
 The logic of both widths builds in Verilator, and `make test` runs the self-checking bench of
 each against its reference model over every code, in sequence and shuffled with resets
