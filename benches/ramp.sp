@@ -13,8 +13,10 @@ set xtrtol=7
 * OPERATING POINT AND INTEGRATION
 * Gmin stepping fails on the whole DAC after a minute or more, so Newton starts from the nodesets
 * with source stepping behind it. Trapezoidal integration with KLU ran faster than gear and came
-* closer to runs at reltol 1e-5.
-option gminsteps=0 klu method=trap
+* closer to runs at reltol 1e-5. At reltol 3e-4 the ramp and function figures moved under
+* 0.001 LSB from tighter runs and the long benches ran a third faster; 1e-3 moved function by
+* 0.044 LSB at fast_hot. Settling and glitch keep tighter settings.
+option gminsteps=0 klu method=trap reltol=3e-4
 tran 1n 1382n
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,8 @@ set xtrtol=7
 * OPERATING POINT AND INTEGRATION
 * Gmin stepping fails on the whole DAC after a minute or more, so Newton starts from the nodesets
 * with source stepping behind it. Trapezoidal integration with KLU ran faster than gear and came
-* closer to runs at reltol 1e-5.
+* closer to runs at reltol 1e-5. reltol stays at 1e-4 from the configuration: 3e-4 moved settling
+* by 0.08 ns at slow_cold.
 option gminsteps=0 klu method=trap
 tran 1n 182n
 set wr_singlescale

@@ -15,10 +15,11 @@ SIZE = (6.4, 3.6)
 DPI = 100
 CORNERS = ("slow_cold", "tt", "fast_hot")
 DRAWN = "extracted array and bias"
+WHOLE = "extracted array, bias, row and line drivers"
 SOURCES = {
     "linearity": DRAWN, "monotonic": DRAWN, "dnl_quarter": DRAWN, "full_scale": DRAWN,
-    "settling": DRAWN, "glitch": DRAWN, "power": DRAWN, "ramp": DRAWN, "function": DRAWN,
-    "sine": DRAWN, "sfdr": "model", "agreement": f"model against {DRAWN}",
+    "settling": WHOLE, "glitch": WHOLE, "power": WHOLE, "ramp": WHOLE, "function": WHOLE,
+    "sine": WHOLE, "sfdr": "model", "agreement": f"model against {DRAWN}",
     "logic_bench": "RTL", "logic_reset": "RTL",
     "flow_setup": "routed logic", "flow_hold": "routed logic", "flow_violations": "routed logic",
 }
@@ -188,7 +189,7 @@ def draw_transients(out, spec, bench, before, after, span):
                   label=corner_of(folder).replace("_", " "))
     axes.set_xlabel("time from the update edge (ns)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"code {before} to {after}, {DRAWN}", fontsize=9)
+    axes.set_title(f"code {before} to {after}, {WHOLE}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     plot.tight_layout()

@@ -392,3 +392,71 @@ Review of the drawn array, the model and the flow
      - The README did not give the time of ``make main``.
      - It does, with what it prints.
      - reading of the README
+
+Review of the drawn bias, the cell row and the 10-bit blocks
+------------------------------------------------------------
+
+The findings R29 and R38 of the fourth round and E1 and E5 to E8 of this review that the 8-bit
+design answers. The 10-bit and macro findings stand with their parts in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - serious
+     - Magic's junction lump, the Metal1 area and perimeter of the output net on one dummy per
+       output, costs 0.24 ns of settling at slow_cold and would fail the 10-bit.
+     - The switch devices take the kit generator's diffusion coverage for two contacts, sit
+       centred on their output vias and leave Metal1 at once; no Metal1 run on outp or outn.
+       The Metal1 class of each output node fell from 224.77 um2 and 1898 um to 51.38 um2 and
+       564.2 um.
+     - ``signoff extract`` of the array (the .ext); settling at slow_cold 8.71 ns before and
+       7.17 ns after (scratch runs), and the settling rows of the CI run that the README's results
+       name; ``make junctions``;
+       the kit's KLayout LVS deck on the new GDS (275.6 um2 and 1767 um a side, unchanged)
+   * - R38
+     - minor
+     - The bench cost table was stale.
+     - The README's bench times come from the last clean-clone run, before and after the
+       settings study.
+     - the README's bench times, CI run that the README's results name
+   * - E1
+     - minor
+     - The row's own deck drove the 16 decoder lines from ideal sources.
+     - ``benches/row_bench.spice`` drives them through the kit's sg13g2_buf_4 on vddd, which
+       ``signoff/cell_row.toml`` lists with ``parasitics = "c"``.
+     - the row's settling and spread rows of ``signoff/cell_row.toml`` in the CI run that the
+       README's results name
+   * - E5
+     - serious
+     - Settling at slow_cold carried a 1.2 to 1.9 ns tail from the junction lump; the kick rose
+       to 10.6 mV with the row extracted.
+     - The lump cut at its cause (R29). The kick stays within its 20 mV budget and is reported
+       at three corners.
+     - the settling rows and kick figures at three corners in the README, CI run that the README's
+       results name
+   * - E6
+     - serious
+     - A ramp segment took 36 minutes on the row's resistance extraction and set the CI run's
+       length.
+     - Two studies (``benches/study.py``, ``make study``): ramp, function, sine and power run at
+       reltol 3e-4; settling keeps 1e-4 and glitch 1e-5; the time step stays 1 ns; the whole
+       IP keeps the row's rc extraction, whose glitch differs from the c extraction by
+       0.018 pV s.
+     - the README's Simulator settings and bench times, CI run that the README's results name
+   * - E7
+     - serious
+     - The whole-DAC rows were labelled schematic because the kit's line drivers had no layout.
+     - ``signoff/boxsteer.toml`` lists sg13g2_buf_4 and sg13g2_buf_1 with ``parasitics = "c"``.
+     - the netlist column of values.csv in the CI run that the README's results name, quoted in the README
+   * - E8
+     - minor
+     - The README gave ``make main`` about 20 minutes against 36 measured.
+     - The README gives the time of the last fresh-clone run.
+     - reading of the README

@@ -169,6 +169,17 @@ against 5.60 ns and the glitch impulse at 0.165 pV s in both. The sign-off figur
 extraction as it is, which errs long on settling, and the case stands in ``signoff/pending`` as
 a tool item.
 
+The lump scales with the output nets' Metal1, which the array drew in full: every switch finger
+had a contact column along its whole width on both sides. The switch devices now take the kit
+generator's diffusion coverage for two contacts (27 percent of a dummy's 2 um finger, and the
+kit's floor of 20 percent of a switch's 4 um finger), each device sits centred on its output vias, and each output column goes from Metal1 to Metal3 at
+once, with no Metal1 run on outp or outn. The Metal1 class of each output node in the array's
+.ext fell from 224.77 um2 and 1898 um to 51.38 um2 and 564.2 um (``signoff extract``), and
+settling at slow_cold from 8.71 ns to 7.17 ns (scratch ``signoff sim`` runs of the whole-IP
+configuration, extracted array, bias, row and line drivers, reltol 1e-4). The fingers' own
+junctions are unchanged: the kit's KLayout LVS deck reads 275.6 um2 and 1767 um on each output
+of the new GDS, as before. The tail columns keep a full-height Metal1 strip to their contacts.
+
 Full scale in the analog configuration
 --------------------------------------
 

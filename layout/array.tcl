@@ -8,6 +8,7 @@ set switch_devices {
     {outn gp outn 4 0.13 2}
 }
 set switch_cap {5 5}               ;# MIM from vdd (top plate) to the tail, w and l; {} for none
+set output_contacts 2              ;# per output column
 
 # FLOOR PLAN
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -51,13 +52,19 @@ snap internal
 # Half-width gate contacts leave room for the vdd strip to pass between them.
 mos_cell pmos source_device 3 3 2 0 0 50
 mos_cell pmos cascode_device 3 0.5 2 1 0
+# Output columns keep only the Metal1 that their contacts need, because Magic gives one
+# feedthrough dummy the whole Metal1 area of the output net as a junction. The kit floors the
+# coverage at 20 percent and applies it to the tail column too.
 set switch_cells [dict create]
 foreach device $switch_devices {
     lassign $device drain gate source width length fingers
     set key [list $width $length $fingers]
     if {![dict exists $switch_cells $key]} {
         set name switch_device[dict size $switch_cells]
-        mos_cell pmos $name [expr {double($width) / $fingers}] $length $fingers 1 [expr {$fingers > 1}]
+        set finger [expr {double($width) / $fingers}]
+        set column [expr {$output_contacts * 0.34 - 0.18}]  ;# 0.16 um contacts, 0.18 um apart
+        set coverage [expr {max(20, ceil(100 * $column / ($finger - 0.14)))}]  ;# of the finger less its 0.07 um ends
+        mos_cell pmos $name $finger $length $fingers 1 [expr {$fingers > 1}] 100 $coverage
         dict set switch_cells $key $name
     }
 }
@@ -136,30 +143,24 @@ tile dummy_tile dummy
 tile dummy_unit_tile drain_on_vdd
 
 # SWITCH PAIR CELL
-# Origin at the well's lower left corner, level with the quad centre. Each device sits as high
-# as its tail and output vias need, every gate rises in metal1 above the tallest device, and a
-# metal2 riser takes it to its stub, on metal3 for gp and metal4 for gn.
+# Origin at the well's lower left corner, level with the quad centre. Each device is centred on
+# its output vias, every gate rises in metal1 above the tallest device, and a metal2 riser takes
+# it to its stub, on metal3 for gp and metal4 for gn.
 # The kit's generator draws a device with gate contacts on top only 0.095 um below its origin,
-# and ends its contacts 0.07 um inside the diffusion.
+# and centres the diffusion contacts on the finger.
 proc device_geometry {device} {
     global tail_offsets out_offset
     lassign $device drain gate source width length fingers
     set pitch [expr {$length + 0.38}]
     set finger [expr {double($width) / $fingers}]
-    set needs {}
-    foreach net [list $drain $source] {
-        switch $net {
-            tail {lappend needs {*}$tail_offsets}
-            outp {lappend needs $out_offset}
-            outn {lappend needs [expr {-$out_offset}]}
+    set centre [expr {$drain eq "outp" ? $out_offset : -$out_offset}]
+    if {$source eq "tail"} {
+        foreach tail $tail_offsets {
+            if {abs($tail - $centre) > $finger / 2 - 0.27} {error "switch device $device is too short for its vias"}
         }
     }
-    set low [expr {[tcl::mathfunc::max {*}$needs] + 0.2 - ($finger / 2 - 0.165)}]
-    set high [expr {[tcl::mathfunc::min {*}$needs] - 0.2 + ($finger / 2 + 0.025)}]
-    if {$low > $high} {error "switch device $device is too short for its vias"}
-    set y [expr {round(($low + $high) / 2 / 0.005) * 0.005}]
-    return [list $pitch [expr {$fingers * $pitch + 0.3}] $y [expr {$y - $finger / 2 - 0.095}] \
-        [expr {$y + $finger / 2 - 0.095}]]
+    return [list $pitch [expr {$fingers * $pitch + 0.3}] [expr {$centre + 0.095}] \
+        [expr {$centre - $finger / 2}] [expr {$centre + $finger / 2}]]
 }
 
 set switch_layout {}
@@ -209,7 +210,7 @@ proc switch_pair {name slot} {
         foreach column [switch_columns $placed] {
             lassign $column x net
             if {$net eq "tail"} {
-                rect metal1 [expr {$x - 0.13}] $tie_y [expr {$x + 0.13}] [expr {$bottom + 0.07}]
+                rect metal1 [expr {$x - 0.13}] $tie_y [expr {$x + 0.13}] [expr {$top - 0.07}]
                 via via1 $x $tail_y
             } else {
                 stack $x [dict get $outputs $net] 3

@@ -45,11 +45,12 @@ proc new_cell {name} {
     box values 0 0 0 0
 }
 
-proc mos_cell {kind name width length fingers top_contact joined {coverage 100}} {
+proc mos_cell {kind name width length fingers top_contact joined {coverage 100} {diffusion_coverage 100}} {
     new_cell $name
     set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] [list \
         w $width l $length nf $fingers guard 0 topc $top_contact botc [expr {1 - $top_contact}] \
-        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates $joined polycov $coverage]]
+        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates $joined polycov $coverage \
+        diffcov $diffusion_coverage]]
     sg13g2::sg13_lv_${kind}_draw [sg13g2::sg13_lv_${kind}_check $parameters]
 }
 

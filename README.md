@@ -169,6 +169,47 @@ its allowance. The benches add up to 230 core-minutes, which sets the run's leng
 cores. The whole run took 31 minutes, within the 60 minutes that the drawn blocks allow and a
 minute over the specification's 30-minute aim.
 
+### Simulator settings
+
+Two studies, each run once on 2026-12-24 in scratch `signoff sim` runs of the whole-IP
+configuration with the kit's line drivers extracted (the working tree of commit c65d5de with the line drivers listed, before the
+array's Metal1 cut), one ngspice thread per run and six to nine runs side by side, so the times
+are under load. `make study` (`benches/study.py`) writes the same configurations and reruns the
+list. Every deck integrates with trapezoidal steps and KLU; the reference is reltol 1e-5 (glitch
+1e-6).
+
+Tolerance and time step, row extracted with capacitance only:
+
+| Setting | Settling slow_cold / tt | Glitch slow_cold / tt | Function slow_cold / tt | Ramp segment 3, tt |
+|---|---|---|---|---|
+| reference: 1e-5, glitch 1e-6, 1 ns | 8.7227 / 7.7787 ns (299 / 304 s) | 0.2787 / 0.0871 pV s (553 / 601 s) | 0.028527 / 0.020640 LSB (825 / 769 s) | not finished within the bench's 45 minutes |
+| 1e-4, glitch 1e-5, 1 ns (signed setting) | 8.6926 / 7.7944 ns (150 / 167 s) | 0.2803 / 0.0866 pV s (333 / 302 s) | 0.028498 / 0.020635 LSB (420 / 436 s) | 0.026575 LSB (1482 s) |
+| 3e-4, glitch 1e-4, 1 ns | 8.6440 / 7.7318 ns (112 / 132 s), 0.079 ns off | 0.1998 / 0.0863 pV s (187 / 166 s), 0.079 pV s off | 0.028396 / 0.020633 LSB (286 / 280 s) | 0.026540 LSB (986 s) |
+| 3e-4, 2 ns | | | 0.028521 / 0.020690 LSB (285 / 273 s) | 0.026533 LSB (960 s) |
+| 1e-4, 2 ns | 8.6903 / 7.7947 ns (150 / 154 s) | | | |
+
+Row extracted with resistance (as signed), slow_cold unless named:
+
+| Setting | Settling | Glitch | Function | Ramp segment 3, tt | Sine, tt | Power, tt |
+|---|---|---|---|---|---|---|
+| 1e-4, glitch 1e-5 | 8.7066 ns (198 s) | 0.2981 pV s (426 s) | 0.028475 LSB (435 s); fast_hot 0.034694 LSB | | | |
+| 3e-4 | | | 0.028504 LSB (363 s); fast_hot 0.034659 LSB | 0.026541 LSB (1267 s) | 54.111 dBc (674 s) | 1.6450 mW (696 s) |
+| 1e-3 | | | 0.028873 LSB (281 s); tt 0.020967; fast_hot 0.078593 LSB, 0.044 off | 0.026566 LSB (983 s) | 54.113 dBc (576 s) | 1.6442 mW (592 s) |
+| 3e-3 | | | 0.262218 LSB (252 s), 0.23 off | | | |
+
+Outcome, against tolerances of 0.05 ns, 0.02 LSB and 0.01 pV s:
+
+- Settling keeps reltol 1e-4 (3e-4 moved it by 0.079 ns at slow_cold) and glitch 1e-5 (1e-4
+  moved it by 0.079 pV s; 1e-5 is 0.0016 pV s from 1e-6).
+- Ramp, function, sine and power run at 3e-4, set in their decks: the ramp and function figures
+  moved under 0.001 LSB, against the reference for function and against 1e-4 for the ramp,
+  whose run at 1e-5 did not finish. 1e-3 moved function by 0.044 LSB at fast_hot.
+- A 2 ns time step changed neither the figures nor the run time, so the step stays 1 ns.
+- Row study: with capacitance only, settling (8.6926 against 8.7066 ns) and function (0.028498
+  against 0.028475 LSB) agree with the rc extraction, but glitch reads 0.2803 against
+  0.2981 pV s, 0.018 pV s apart, while the tolerance study puts the numerical error at
+  0.0016 pV s. `signoff/boxsteer.toml` keeps the row's rc extraction.
+
 ### Release
 
 `signoff run --release` of each configuration, run on 2026-12-24 in a clone of commit c5352e1
