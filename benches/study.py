@@ -71,7 +71,9 @@ def write_setting(name):
     if row == "c":
         config = config.replace(ROW_RC, 'parasitics = "c"\n')
     if name == "reference":
-        config = config.replace("minutes = 45", "minutes = 120")  # the ramp at 1e-5 runs past 45
+        config, raised = re.subn(r'(deck = "benches/ramp\.sp"\nminutes = )\d+', r"\g<1>120", config)
+        if raised != 1:
+            raise SystemExit("study: signoff/boxsteer.toml has no ramp time-out to raise")
     for bench in BENCHES:
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
         tolerance = glitch_reltol if bench == "glitch" else reltol

@@ -106,15 +106,17 @@ The table holds every row of the specification with its limit and its least, typ
 greatest figure over the three corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -40 C,
 fast_hot at 1.32 V and 125 C) and, where a row has mismatch samples, over its 40 or 10 seeds
 at 1.08 V. Typical is the median at tt. Rows marked *extracted array and bias* simulate the
-netlists that signoff extracts from the drawn array and bias, with the cells and clock buffer as
-schematics with estimated wire loads. ``make datasheet`` writes the table from the CI run of
-commit c5352e1 (clean clone, CI=true, empty HOME).
+netlists that signoff extracts from the drawn array and bias. Rows marked *extracted array,
+bias, row and line drivers* add the drawn cell row's resistance extraction and the kit's line
+drivers, extracted from the kit's layout with capacitance only; the loads are the kit's rppd
+schematics. ``make datasheet`` writes the table from the CI run of commit d0387f9 (clean clone,
+CI=true, empty HOME).
 
 Linearity comes from the DC bench of cell currents, output conductance and load curves of the
 extracted array and bias, which gives every code of a seed in one run. The agreement bench
 sweeps all 256 codes of the same deck and netlist against it. The per-seed table under the row
 table gives the INL and DNL of every run: 40 of 40 seeds within the limits and monotonic at
-each corner. The worst INL is 0.142 LSB at slow_cold, seed 25, plotted below.
+each corner. The worst INL is 0.101 LSB at slow_cold, seed 33, plotted below.
 
 .. include:: datasheet_table.rst
 
@@ -163,9 +165,9 @@ taken over the first Nyquist zone of the modelled waveform for a 1024-sample rec
      - 2928 to 3136
      - 666 to 735
    * - output time constant (ns)
-     - 1.00
-     - 0.87
-     - 0.77
+     - 0.97
+     - 0.84
+     - 0.75
    * - bias-line memory, gain error after a 0 to 255 step (ppm)
      - -309
      - -295
@@ -186,12 +188,14 @@ taken over the first Nyquist zone of the modelled waveform for a 1024-sample rec
 All at 1.08 V, from the ``model`` runs of the same CI run; the last four rows come from
 ``make dynamics``. The output time constant includes the next stage's MIM at the corner's
 capacitance, which an ideal 2 pF left out before (0.95 / 0.87 / 0.82 ns in the CI run of
-commit 018be92).
+commit 018be92). The cut of the array's output Metal1 took 0.03 ns from each (1.00 / 0.87 /
+0.77 ns in the CI run of commit c5352e1); every other figure of the table is unchanged from
+that run.
 
 The SFDR of an ideal 8-bit DAC on the same record is 65.76 dBc, so the model's SFDR is set by
 the codes themselves, not by the cells. The ``agreement`` bench compares the model with the
 transistors in one ngspice run of the extracted array and bias, and the largest INL difference
-over every code is 0.00021 / 0.00011 / 0.00039 LSB at slow_cold / tt / fast_hot (10 seeds
+over every code is 0.00019 / 0.00015 / 0.00042 LSB at slow_cold / tt / fast_hot (10 seeds
 each), against the specification's 0.15 LSB.
 
 Noise
@@ -247,7 +251,8 @@ Area
 
 The drawn unit array with its switch pairs and dummy ring is 429.6 um by 163.6 um, 70,306 um2
 (``signoff run signoff/array.toml``), and the drawn bias 55.4 um by 43.8 um, 2,429.5 um2
-(``signoff run signoff/bias.toml``). The cells, clock buffer and loads are not drawn yet, and
+(``signoff run signoff/bias.toml``), and the drawn cell row with its clock buffer 403.6 um by
+63.5 um, 25,629 um2 (``signoff run signoff/cell_row.toml``). The loads are not drawn yet, and
 the routed register and decoder occupy a 96 um square die in the flow.
 
 Plots
@@ -259,11 +264,11 @@ INL and DNL of the worst seed at its corner, extracted array and bias.
 
 .. image:: datasheet_step.png
 
-Full-scale step at the three corners, extracted array and bias.
+Full-scale step at the three corners, extracted array, bias, row and line drivers.
 
 .. image:: datasheet_glitch.png
 
-Mid-scale transition from code 127 to 128, extracted array and bias.
+Mid-scale transition from code 127 to 128, extracted array, bias, row and line drivers.
 
 .. image:: datasheet_spectrum.png
 
@@ -282,14 +287,13 @@ above it, and the two decoupling MIMs (outlined) at the top.
 Open items
 ----------
 
-- In the run of this datasheet the cells and the clock buffer were schematics with estimated wire loads; the cell row
-  is drawn (``signoff/pending``).
+- The rppd loads are the kit's schematics, not drawn yet (``signoff/pending``), and leave 225
+  to 275 ohm at two crossings (224.1 and 279.2 ohm).
 - The extracted netlist lumps the output's Metal1 junction on one device per side, which makes
-  settling read long: 6.95 ns at slow_cold with each finger's own share (``make junctions`` at
-  commit 8d19142, extracted array and bias)
-  against the sign-off figure above (``signoff/pending``, tool item).
-- The rppd loads leave 225 to 275 ohm at two crossings (224.1 and 279.2 ohm).
-- The whole CI run of commit c5352e1 took 31 minutes on eight cores, a minute over the
-  specification's 30-minute aim. Some runs of linearity, model and agreement exceed the plan's
-  per-run allowances when they share the machine with the long transients (README, bench run
-  times).
+  settling read long: 7.037 ns at slow_cold with each finger's own share (``make junctions`` in
+  the clone of the CI run of commit d0387f9, extracted array, bias, row and line drivers)
+  against the sign-off figure of 7.167 ns above (``signoff/pending``, tool item).
+- The whole CI run of commit d0387f9 took 39 minutes on eight cores, 9 minutes over the
+  specification's 30-minute aim. Settling and glitch runs exceed the plan's per-run allowances
+  of 200 and 300 s, and some runs of linearity, model and agreement exceed theirs when they
+  share the machine with the long transients (README, bench run times).

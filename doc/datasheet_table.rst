@@ -1,4 +1,4 @@
-.. Written by python3 -m boxsteer.datasheet from the CI run of commit c5352e1 (clean clone, CI=true, empty HOME); do not edit.
+.. Written by python3 -m boxsteer.datasheet from the CI run of commit d0387f9 (clean clone, CI=true, empty HOME); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -40,46 +40,46 @@
      - extracted array and bias
    * - settling
      - <= 10
-     - 7.269
-     - 7.62
-     - 8.401
+     - 5.683
+     - 6.015
+     - 7.167
      - ns
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - power
      - <= 3
-     - 1.497
-     - 1.497
-     - 1.497
+     - 1.645
+     - 1.645
+     - 1.645
      - mW
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - glitch (stretch)
      - <= 2
-     - 0.1478
-     - 0.2018
-     - 0.22
+     - 0.0511
+     - 0.05435
+     - 0.4034
      - pV*s
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - ramp
      - <= 0.5
-     - 0.01087
-     - 0.01862
-     - 0.02632
+     - 0.009981
+     - 0.01787
+     - 0.02415
      - LSB
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - function
      - <= 0.5
-     - 0.02067
-     - 0.02067
-     - 0.03476
+     - 0.0224
+     - 0.0224
+     - 0.03615
      - LSB
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - sine (stretch)
      - >= 45
      - 54.11
      - 54.11
      - 54.11
      - dBc
-     - extracted array and bias
+     - extracted array, bias, row and line drivers
    * - sfdr
      - >= 45
      - 65.69
@@ -89,9 +89,9 @@
      - model
    * - agreement
      - <= 0.15
-     - 5.792e-05
-     - 9.355e-05
-     - 0.0003904
+     - 5.428e-05
+     - 8.115e-05
+     - 0.0004237
      - LSB
      - model against extracted array and bias
    * - logic_bench
@@ -144,18 +144,18 @@
    * - slow_cold
      - 40
      - 40
-     - 0.142
-     - 0.049
+     - 0.101
+     - 0.046
      - 40
    * - tt
      - 40
      - 40
-     - 0.124
-     - 0.043
+     - 0.088
+     - 0.040
      - 40
    * - fast_hot
      - 40
      - 40
-     - 0.106
-     - 0.037
+     - 0.076
+     - 0.035
      - 40

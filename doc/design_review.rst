@@ -417,30 +417,30 @@ design answers. The 10-bit and macro findings stand with their parts in ``signof
        The Metal1 class of each output node fell from 224.77 um2 and 1898 um to 51.38 um2 and
        564.2 um.
      - ``signoff extract`` of the array (the .ext); settling at slow_cold 8.71 ns before and
-       7.17 ns after (scratch runs), and the settling rows of the CI run that the README's results
-       name; ``make junctions``;
-       the kit's KLayout LVS deck on the new GDS (275.6 um2 and 1767 um a side, unchanged)
+       7.17 ns after (scratch runs), and the settling rows of the CI run of commit d0387f9
+       (7.167 ns); ``make junctions`` in that run's clone (7.037 ns); the kit's KLayout LVS deck on the new GDS
+       (275.6 um2 and 1767 um a side, unchanged)
    * - R38
      - minor
      - The bench cost table was stale.
      - The README's bench times come from the last clean-clone run, before and after the
        settings study.
-     - the README's bench times, CI run that the README's results name
+     - the README's bench times, CI run of commit d0387f9
    * - E1
      - minor
      - The row's own deck drove the 16 decoder lines from ideal sources.
      - ``benches/row_bench.spice`` drives them through the kit's sg13g2_buf_4 on vddd, which
        ``signoff/cell_row.toml`` lists with ``parasitics = "c"``.
-     - the row's settling and spread rows of ``signoff/cell_row.toml`` in the CI run that the
-       README's results name
+     - the row's settling and spread rows of ``signoff/cell_row.toml`` in the CI run of commit
+       d0387f9
    * - E5
      - serious
      - Settling at slow_cold carried a 1.2 to 1.9 ns tail from the junction lump; the kick rose
        to 10.6 mV with the row extracted.
      - The lump cut at its cause (R29). The kick stays within its 20 mV budget and is reported
        at three corners.
-     - the settling rows and kick figures at three corners in the README, CI run that the README's
-       results name
+     - the settling rows and kick figures at three corners in the README, CI run of commit
+       d0387f9 (kick 11.57 / 3.72 / 0.52 mV at slow_cold / tt / fast_hot)
    * - E6
      - serious
      - A ramp segment took 36 minutes on the row's resistance extraction and set the CI run's
@@ -449,14 +449,16 @@ design answers. The 10-bit and macro findings stand with their parts in ``signof
        reltol 3e-4; settling keeps 1e-4 and glitch 1e-5; the time step stays 1 ns; the whole
        IP keeps the row's rc extraction, whose glitch differs from the c extraction by
        0.018 pV s.
-     - the README's Simulator settings and bench times, CI run that the README's results name
+     - the README's Simulator settings and bench times, CI run of commit d0387f9
    * - E7
      - serious
      - The whole-DAC rows were labelled schematic because the kit's line drivers had no layout.
      - ``signoff/boxsteer.toml`` lists sg13g2_buf_4 and sg13g2_buf_1 with ``parasitics = "c"``.
-     - the netlist column of values.csv in the CI run that the README's results name, quoted in the README
+     - the status that signoff printed for each whole-DAC row in the CI run of commit d0387f9
+       (met, no longer met on the schematic), quoted in the README's results
    * - E8
      - minor
      - The README gave ``make main`` about 20 minutes against 36 measured.
-     - The README gives the time of the last fresh-clone run.
-     - reading of the README
+     - The README gives the time of the last fresh-clone run, 2177 s at commit c65d5de, and
+       the ramp segment's run time since, 1127 to 1186 s in the CI run of commit d0387f9.
+     - reading of the README; ``make main`` has not been run on a fresh clone since c65d5de

@@ -51,48 +51,62 @@ and a tied-low line, and each cell taps its three lines by vias chosen from the 
 table. TopMetal1 straps over the Metal1 rails carry vdd and vss, with a stack in every cell.
 No bias line enters the row.
 
-Every row whose deck holds the array or the bias simulates the netlists that signoff extracts
-from those layouts, labelled *extracted array and bias* below. The cells and the clock buffer
-were schematics with estimated wire loads in that run; the section Cell row below gives the figures with the row extracted (CI run of commit b7ae09f). The full datasheet is
-`doc/datasheet.rst`. The figures below come from one whole `.ci/run` on a clean clone of commit
-c5352e1 (CI=true, empty HOME), which took 31 minutes (1858 s) and ended SIGNOFF PASS for
-all three configurations. That clone had no `../shared` beside it, so its lock checks had
-nothing to compare; `signoff lock` in the work tree passed.
+Every whole-IP row simulates netlists that signoff extracts from layouts: the array and the
+bias with capacitance, the cell row with resistance (reduced by `boxsteer/reduce.py`,
+`doc/failures.rst`), and the kit's line drivers sg13g2_buf_4 and sg13g2_buf_1 from the kit's
+own layout with capacitance only (`parasitics = "c"`). The loads are still the kit's rppd
+schematics. The full datasheet is `doc/datasheet.rst`.
 
-| Row | Specification | Figure | Corner | Source |
-|---|---|---|---|---|
-| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array and bias |
-| full_scale in `array.toml` and `bias.toml` | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA in each | slow_cold / tt / fast_hot | extracted array and bias |
-| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at every corner; largest INL 0.142 / 0.124 / 0.106 LSB, DNL 0.049 / 0.043 / 0.037 LSB | slow_cold / tt / fast_hot | extracted array and bias, DC bench |
-| monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array and bias, DC bench |
-| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 at every corner | three corners at 1.08 V | extracted array and bias, DC bench |
-| settling | 10 ns | 8.40 / 7.62 / 7.27 ns | slow_cold / tt / fast_hot | extracted array and bias |
-| settling, junction stand-in | | 6.95 ns (`make junctions` on 2026-12-24 at commit 8d19142, each output finger's own junction share) | slow_cold | extracted array and bias |
-| kick (budget 20 mV) | | 4.7 / 2.5 / 1.2 mV | slow_cold / tt / fast_hot | extracted array and bias |
-| glitch (stretch) | 2 pV s | 0.148 / 0.202 / 0.220 pV s; tail excursion 23.4 / 18.9 / 19.6 mV | slow_cold / tt / fast_hot | extracted array and bias |
-| function | 0.5 LSB | 0.029 / 0.021 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array and bias |
-| ramp | 0.5 LSB | 0.011 / 0.019 / 0.026 / 0.018 LSB in segments 1 to 4 | tt | extracted array and bias |
-| sine (stretch) | 45 dBc | 54.1 dBc | tt | extracted array and bias |
-| power | 3 mW | 1.497 mW | tt | extracted array and bias |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` |
-| sfdr | 45 dBc in every seed | 65.69 to 65.81 dBc over 120 seeds; model INL up to 0.133 LSB | three corners at 1.08 V | model |
-| agreement | 0.15 LSB | largest 0.00021 / 0.00011 / 0.00039 LSB over 10 seeds | slow_cold / tt / fast_hot at 1.08 V | model against extracted array and bias |
-| flow_setup, flow_hold | 0 ns or more | 1.763 ns, 0.166 ns | slow and fast Liberty, 5% derate | routed logic |
-| flow_violations | 0 | 0 | | routed logic |
+The figures below come from one whole `.ci/run` on a clean clone of commit d0387f9 (CI=true,
+empty HOME) on 2026-12-24, which took 38.9 minutes (2333 s) with nothing else on the machine
+and ended SIGNOFF PASS for all four configurations: boxsteer (spec 14 of 14 rows, faults 3 of
+3), array, bias and cell_row (DRC, LVS, pex, spec and faults each). That clone had no
+`../shared` beside it, so its lock checks had nothing to compare; the release runs below
+compared them. The last column is the status that signoff printed for the row.
 
-That run's log names clock_buffer, cell, sg13g2_buf_1 and sg13g2_buf_4, and unit and
-switch_pair in the model's block decks, as "simulated from the SPICE netlist, with no layout
-extracted"; the array and the bias come from `build/signoff/boxsteer/netlists/`, headed
-"extracted by Magic". Every whole-DAC post step reads its ngspice log and fails a run that
-shows a failed source stepping or ngspice's transient operating point, and none did. The first
-settling run with the drawn bias did, until the bias's inner nodes got nodesets
-(`doc/failures.rst`). The linearity figures differ from those of earlier runs on the same seeds
-because the drawn bias adds device instances, and a kit seed fixes a sequence of draws, not
-which device gets each draw.
+| Row | Specification | Figure | Corner | Simulated | Printed |
+|---|---|---|---|---|---|
+| full_scale | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA | slow_cold / tt / fast_hot | extracted array and bias | met |
+| full_scale in `array.toml` and `bias.toml` | 0.969 to 1.071 mA | 1.0219 / 1.0227 / 1.0234 mA in each | slow_cold / tt / fast_hot | extracted array and bias | met |
+| linearity | INL 1.0 and DNL 0.5 LSB in 36 of 40 seeds at 1.08 V | 40 of 40 seeds at every corner; largest INL 0.101 / 0.088 / 0.076 LSB, DNL 0.046 / 0.040 / 0.035 LSB | slow_cold / tt / fast_hot | extracted array and bias, DC bench | met |
+| monotonic | every seed | 120 of 120 | three corners at 1.08 V | extracted array and bias, DC bench | met |
+| dnl_quarter (stretch) | DNL 0.25 LSB in 36 of 40 seeds | 40 of 40 at every corner | three corners at 1.08 V | extracted array and bias, DC bench | met (stretch) |
+| settling | 10 ns | 7.167 / 6.015 / 5.683 ns | slow_cold / tt / fast_hot | extracted array, bias, row and line drivers | met |
+| settling in `cell_row.toml` | 10 ns | 7.165 / 6.021 / 5.675 ns | slow_cold / tt / fast_hot | extracted array, bias and row, kit line driver | met |
+| spread in `cell_row.toml` | 20 ps | 19.52 / 12.18 / 9.61 ps | slow_cold / tt / fast_hot | extracted array, bias and row, kit line driver | met |
+| settling, junction stand-in | | 7.037 ns (`make junctions` in the CI clone after the run) | slow_cold | extracted array, bias, row and line drivers, each output finger's own junction share | |
+| kick (budget 20 mV) | | 11.57 / 3.72 / 0.52 mV | slow_cold / tt / fast_hot | extracted array, bias, row and line drivers | |
+| glitch (stretch) | 2 pV s | 0.403 / 0.054 / 0.051 pV s; tail excursion 34.4 / 37.5 / 46.1 mV | slow_cold / tt / fast_hot | extracted array, bias, row and line drivers | met (stretch) |
+| function | 0.5 LSB | 0.031 / 0.022 / 0.036 LSB | slow_cold / tt / fast_hot | extracted array, bias, row and line drivers | met |
+| ramp | 0.5 LSB | 0.010 / 0.018 / 0.024 / 0.018 LSB in segments 1 to 4 | tt | extracted array, bias, row and line drivers | met |
+| sine (stretch) | 45 dBc | 54.1 dBc | tt | extracted array, bias, row and line drivers | met (stretch) |
+| power | 3 mW | 1.645 mW | tt | extracted array, bias, row and line drivers | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | `make test` | met |
+| sfdr | 45 dBc in every seed | 65.69 to 65.81 dBc over 120 seeds; model INL up to 0.133 LSB | three corners at 1.08 V | model | met on the schematic |
+| agreement | 0.15 LSB | largest 0.00019 / 0.00015 / 0.00042 LSB over 10 seeds | slow_cold / tt / fast_hot at 1.08 V | model against extracted array and bias | met |
+| flow_setup, flow_hold | 0 ns or more | 1.763 ns, 0.166 ns | slow and fast Liberty, 5% derate | routed logic | met |
+| flow_violations | 0 | 0 | | routed logic | met |
 
-The extracted array gives the whole Metal1 area of outp and outn as the junction of one device
-each, which makes settling read long; the stand-in row above gives each finger its own share
-(pending tool item extraction_junctions, `doc/failures.rst`).
+No whole-DAC row is printed as met on the schematic any more: in the CI run of commit c65d5de,
+with the line drivers and the clock-input buffer taken from the kit's SPICE, settling, glitch,
+power, ramp, function and sine were. sfdr still is, because the model takes its block figures
+from the unit and switch_pair schematics, which are not drawn alone; the run's log names those
+two as "simulated from the SPICE netlist, with no layout extracted". The values.csv of the run
+gives every boxsteer row's netlist as `configured` and every row of the drawn configurations as
+`layout`. Every whole-DAC post step reads its ngspice log and fails a run that shows a failed
+source stepping or ngspice's transient operating point, and none did. The linearity figures
+differ from those of earlier runs on the same seeds because the drawn blocks changed their
+device instances, and a kit seed fixes a sequence of draws, not which device gets each draw.
+
+The kick is the wrong-way step of the outputs at the update edge; it rose from 4.7 mV at
+slow_cold with schematic cells (CI run of commit c5352e1) to 11.6 mV with the row extracted.
+The glitch's tail excursion rose from 23.4 / 18.9 / 19.6 mV in that run to the figures above.
+
+The extracted array still gives the Metal1 of outp and outn as the junction of one device each
+(pending tool item extraction_junctions). The drawing now lands Metal1 only under the output
+contacts and takes the outputs to Metal3 at once, which cut that Metal1 from 224.77 um2 and
+1898 um to 51.38 um2 and 564.2 um a side (`doc/failures.rst`), and the lump's share of settling
+at slow_cold from 1.47 ns to 0.13 ns against the stand-in.
 
 ![Drawn unit array](doc/array.png)
 
@@ -102,35 +116,25 @@ Crossings of process, supply, temperature and passives are in `doc/crossings.rst
 switching order, its gradient figures and the vdd drop across the array in
 `doc/error_budget.rst`.
 
-### Cell row (CI run of commit b7ae09f)
+### Earlier runs
 
-A `.ci/run` on a clean clone of commit b7ae09f (CI=true, empty HOME) ended green with exit 0 in
-3762 s (62.7 minutes), 2.7 minutes over the 60 minutes that the drawn blocks allow. A niced
-release run and `make junctions` shared the machine during that run. All four configurations
-ended SIGNOFF PASS: boxsteer (spec 14 of 14, faults 3 of 3), array, bias and cell_row (DRC, LVS,
-pex, settling and spread at three corners, the row_taps layout fault caught at LVS). The rows
-below are extracted array, bias and row; the whole-DAC benches simulate the row's resistance
-extraction as reduced by `boxsteer/reduce.py` (`doc/failures.rst`). The deck of
-`signoff/cell_row.toml` drives the decoder lines from sources at vddd levels timed as the logic
-would; standard-cell line drivers were not tried in that analog configuration.
+Whole-IP figures as the netlists changed, each from a clean-clone CI run; settling, the
+stand-in and the kick at slow_cold, glitch at its worst corner, power at tt:
 
-| Row | Limit | Figure | Schematic cells (CI run of commit c5352e1) |
-|---|---|---|---|
-| spread (own row, `signoff/cell_row.toml`) | 20 ps | met at three corners; 12.2 / 19.6 / 9.6 ps at tt / slow_cold / fast_hot in scratch runs of the same netlist | 1.8 ps at tt (scratch) |
-| settling, slow_cold | 10 ns | 8.70 ns (`boxsteer.toml`), 8.73 ns (`cell_row.toml`) | 8.40 ns |
-| glitch | 2 pV s | 0.069 to 0.299 pV s | 0.148 to 0.220 pV s |
-| power, tt | 3 mW | 1.644 mW | 1.497 mW |
-| ramp | 0.5 LSB | largest 0.026 LSB | 0.026 LSB |
-| sine | 45 dBc | 54.1 dBc | 54.1 dBc |
-| settling, junction stand-in | | 7.23 ns (`make junctions`, commit b7ae09f) | 6.95 ns |
+| Commit | Cells and row | Line drivers | Output Metal1 a side | Settling | Stand-in | Kick | Glitch | Power |
+|---|---|---|---|---|---|---|---|---|
+| c5352e1 | schematics, estimated wires | kit SPICE | 224.77 um2 | 8.40 ns | 6.95 ns | 4.7 mV | 0.220 pV s | 1.497 mW |
+| b7ae09f, c65d5de | row extracted, rc | kit SPICE | 224.77 um2 | 8.70 ns | 7.23 ns | 10.6 mV | 0.299 pV s | 1.644 mW |
+| d0387f9 | row extracted, rc | kit layout, extracted c | 51.38 um2 | 7.17 ns | 7.04 ns | 11.6 mV | 0.403 pV s | 1.645 mW |
 
-The next landing's own CI run, on a clean clone of commit 1d840d5 (which changed only text
-after b7ae09f), passed in 3485 s (58.1 minutes), within the 60 minutes.
-
-`signoff run --release` at commit b7ae09f (clone beside shared/, niced under the CI run): array
-and bias SIGNOFF PASS; cell_row SIGNOFF FAIL only because its niced ngspice runs hit the
-20-minute time-out while the CI run held the cores; the boxsteer release run was stopped
-unfinished at the end of the session. The release runs of this commit are still to be recorded.
+The stand-in figures come from `make junctions` runs at each commit (8d19142 for the first
+line, which changed no netlist against c5352e1). c65d5de added the 10-bit blocks and changed
+no 8-bit netlist; the kick of the second line is its figure, from the design review's finding
+E5, and the others are those of b7ae09f. Glitch at slow_cold rose from 0.298 pV s in a scratch
+run with the line drivers extracted before the Metal1 cut (section Simulator settings) to
+0.403 pV s after it; its cause was not studied, and it stays a fifth of the 2 pV s stretch
+limit. The row's spread in its own configuration was 19.6 ps at slow_cold at b7ae09f (scratch
+run) and is 19.52 ps in this run, against 20 ps.
 
 ### Static linearity
 
@@ -143,31 +147,42 @@ every corner on every CI run.
 
 ### Bench run times
 
-One ngspice thread per run, eight runs side by side, from the file times of each run folder of
-the CI run of commit c5352e1. The configurations of the array and the bias ran beside it on two
-cores each and took under two minutes apiece.
+One ngspice thread per run, eight runs side by side, from the file times of each run folder.
+The earlier figures are those of the CI run of commit c65d5de (read from its run folders; the
+design review's finding E6 gives its ramp and settling; blank cells were not read), the later ones of the CI run of
+commit d0387f9 that the results above come from. Between them the line drivers were extracted,
+the array's output Metal1 was cut, and ramp, function, sine and power moved to reltol 3e-4
+(section Simulator settings). The configurations of the array, the bias and the cell row ran
+beside the whole IP's on two cores each.
 
-| Bench | Simulated | Runs | Wall time per run | Plan's allowance | Core-minutes |
-|---|---|---|---|---|---|
-| linearity | cell, conductance and load sweeps of the DC bench, 145 points, KLU | 120 | 12 to 38 s, median 16 s | 20 s | 41.2 |
-| fullscale | 52-point DC sweep | 3 | 9 to 10 s | 15 s | 0.5 |
-| settling | 182 ns, trapezoidal, KLU | 3 | 127 to 153 s | 200 s | 7.2 |
-| glitch | 182 ns, trapezoidal, KLU, reltol 1e-5 | 3 | 261 to 285 s | 300 s | 13.7 |
-| function | 362 ns, 15 periods of 14 codes | 3 | 315 to 349 s | 7 min | 16.8 |
-| ramp | 1382 ns, one segment of 64 codes | 4 | 1228 to 1263 s | 25 min | 83.1 |
-| sine | 702 ns | 1 | 682 s | 13 min | 11.4 |
-| power | 702 ns | 1 | 694 s | 13 min | 11.6 |
-| model | block DC, AC and .noise, then the model | 120 | 3 to 13 s, median 4 s | 10 s | 12.7 |
-| agreement | the DC bench and its 256-code sweep | 30 | 46 to 82 s, median 58 s | 60 s | 31.1 |
-| flow | stock OpenROAD flow and report, 2 threads | 1 | 51 s | about 5 min | 0.8 |
+| Bench | Simulated | Runs | Wall time per run, c65d5de | Wall time per run, d0387f9 | Plan's allowance | Core-minutes, d0387f9 |
+|---|---|---|---|---|---|---|
+| linearity | cell, conductance and load sweeps of the DC bench, 145 points, KLU | 120 | | 14 to 39 s, median 18 s | 20 s | 45.8 |
+| fullscale | 52-point DC sweep | 3 | | 10 to 12 s | 15 s | 0.5 |
+| settling | 182 ns, trapezoidal, KLU, reltol 1e-4 | 3 | 282 to 305 s | 202 to 241 s | 200 s | 11.1 |
+| glitch | 182 ns, reltol 1e-5 | 3 | about 540 s | 364 to 410 s | 300 s | 19.2 |
+| function | 362 ns, 15 periods of 14 codes, reltol 3e-4 | 3 | about 580 s | 275 to 285 s | 7 min | 14.1 |
+| ramp | 1382 ns, one segment of 64 codes, reltol 3e-4 | 4 | 2126 to 2229 s | 1127 to 1186 s | 25 min | 76.6 |
+| sine | 702 ns, reltol 3e-4 | 1 | 1173 s | 646 s | 13 min | 10.8 |
+| power | 702 ns, reltol 3e-4 | 1 | 1204 s | 637 s | 13 min | 10.6 |
+| model | block DC, AC and .noise, then the model | 120 | | 2 to 11 s, median 4 s | 10 s | 10.8 |
+| agreement | the DC bench and its 256-code sweep | 30 | | 38 to 73 s, median 59 s | 60 s | 28.4 |
+| flow | stock OpenROAD flow and report, 2 threads | 1 | | 42 s | about 5 min | 0.7 |
 
-The specification rows took 1764 s and the faults 58 s. Linearity fell from 204 to 41
-core-minutes. The medians of linearity, model and agreement are within their allowances, but
-runs that share the machine with the long transients are slower: 44 of the 120 linearity runs,
-40 of the 120 model runs and 12 of the 30 agreement runs are over. Every other bench is within
-its allowance. The benches add up to 230 core-minutes, which sets the run's length on eight
-cores. The whole run took 31 minutes, within the 60 minutes that the drawn blocks allow and a
-minute over the specification's 30-minute aim.
+| Figure | c65d5de | d0387f9 |
+|---|---|---|
+| whole `.ci/run` | 3363 s (56.1 minutes) | 2333 s (38.9 minutes) |
+| whole IP's specification rows | 2994 s | 1760 s |
+| whole IP's planted faults | | 456 s |
+| cell row's configuration, spec rows | | 692 s |
+
+A ramp segment now takes under 20 minutes against the 25 minutes aimed at, and the whole run
+39 minutes against 45. Settling and glitch are still over the plan's allowances of 200 and
+300 s, by 41 and 110 s at most: both keep their tighter tolerances, and the row's resistance
+extraction doubled their cost. The medians of linearity and model are within their allowances
+and agreement's is 59 s against 60 s, but runs that share the machine with the long transients
+are slower. The benches add up to 229 core-minutes. Each whole-DAC bench's time-out is now five
+times its longest run here, since the machines differ up to threefold (section Release).
 
 ### Simulator settings
 
@@ -212,21 +227,33 @@ Outcome, against tolerances of 0.05 ns, 0.02 LSB and 0.01 pV s:
 
 ### Release
 
-`signoff run --release` of each configuration, run on 2026-12-24 in a clone of commit c5352e1
-with the locked files beside it, so each lock check compared the copies:
+`signoff run --release` of each configuration at commit d0387f9, run from 23:43 on 2026-12-24
+in a clone beside `../shared`, so each lock check compared the copies, after the CI run above
+had finished and with nothing else on the machine. The three drawn configurations ran on two
+cores each beside the whole IP's, as in CI:
 
 | Configuration | Verdict | Checks | Time |
 |---|---|---|---|
-| `signoff/boxsteer.toml` | SIGNOFF PASS | lock, spec (14 of 14 rows), faults (3 of 3) | 1993 s |
-| `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
-| `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | under 2 minutes |
+| `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 127 s |
+| `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 153 s |
+| `signoff/cell_row.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (settling and spread at three corners), faults (1 of 1) | 2149 s |
+| `signoff/boxsteer.toml` | no verdict: stopped after 4490 s, once every whole-DAC bench but settling had ended at its time-out | lock passed; settling ran (7.167 / 6.015 / 5.683 ns, as in CI); glitch, power, function and the four ramp segments each ended without a figure at their time-outs of the time (20, 30, 15 and 45 minutes) | 4490 s |
 
-No row of the specification is open. Three rows of the project's own stay in
-`signoff/pending` and gate nothing. In that run the cell row and its configuration were not built yet, so the
-cells and the clock buffer are still schematics with estimated wires. One load misses its own
-block budget of 225 to 275 ohm at two crossings, while every row is met there. The tool item
-extraction_junctions keeps the sign-off settling figures long (8.40 ns against 6.95 ns with
-each finger's own junction share at slow_cold).
+That machine ran 2.3 to 3 times slower than the one of the CI run: one settling run at
+slow_cold alone took 477 s against 224 s for the whole of `make junctions` (the array's
+extraction and the same run) on the CI run's machine, the three settling runs took 663 to 740 s
+against 202 to 241 s in CI, and the cell row's six runs took 582 to 805 s. The whole-DAC
+benches' time-outs are now five times their longest run in the CI run (25, 35, 25, 100, 55
+and 55 minutes for settling, glitch, function, ramp, sine and power), and the cell row's are
+30 minutes. The whole IP's release run has not been repeated with them. The last whole-IP
+release that passed is that of commit c5352e1, before the cell row was drawn: SIGNOFF PASS with
+lock, spec (14 of 14 rows) and faults (3 of 3) in 1993 s.
+
+No row of the specification is open. Five rows of the project's own stay in `signoff/pending`
+and gate nothing: load_range (one load misses its own block budget of 225 to 275 ohm at two
+crossings, while every row is met there), loads and macro (the drawn loads and the macro are
+not built yet), extraction_junctions (the tool item above) and variant_10bit (the 10-bit
+variant is built as blocks only).
 
 ## 10-bit variant (first cut)
 
@@ -305,12 +332,13 @@ make main    # typical ramp in four segments and the sine, plot in doc/main.png
 make test    # measurement tests, logic bench and reset bench
 ```
 
-`make main` runs five whole-DAC transients side by side and takes about 20 minutes on eight
-cores (1220 s on 2026-12-24 at commit b14bea3, with the three runs of `make dynamics` beside
-it for its first ten minutes). It
-prints each segment's largest INL and DNL and the sine's SFDR as signoff prints them, then
-redraws `doc/main.png`. That run gave 0.011 / 0.019 / 0.026 / 0.018 LSB in segments 1 to 4 and
-54.1 dBc, on the extracted array and bias.
+`make main` runs five whole-DAC transients side by side. Its last run on a fresh clone took
+2177 s (36 minutes, commit c65d5de, design review finding E8), when a ramp segment took 2126 to
+2229 s in CI; since commit d0387f9 a segment takes 1127 to 1186 s in CI, and `make main` has
+not been run on a fresh clone since. It prints each segment's largest INL and DNL and the
+sine's SFDR as signoff prints them, then redraws `doc/main.png`. The segments' figures and the
+sine's in the CI run of commit d0387f9 are 0.010 / 0.018 / 0.024 / 0.018 LSB and 54.1 dBc
+(results above), on the extracted array, bias, row and line drivers.
 
 Longer runs are make targets whose results are committed:
 
@@ -318,7 +346,8 @@ Longer runs are make targets whose results are committed:
 |---|---|---|
 | `make flow-bench` | the stock OpenROAD flow on the register and decoder, about a minute | slack and violations |
 | `make dynamics` | the full-scale step held for 57 periods and the step back to code 0, on the extracted array and bias at three corners, about 17 minutes | `boxsteer/dynamics.csv` |
-| `make junctions` | settling at slow_cold on the extracted array with each output finger's own junction share, the stand-in check of the pending tool item extraction_junctions, about 3 minutes | the settling figure |
+| `make junctions` | settling at slow_cold on the extracted array with each output finger's own junction share, the rest as the whole IP's settling row, the stand-in check of the pending tool item extraction_junctions, about 4 minutes | the settling figure and the kick |
+| `make study` | the tolerance, time-step and row-extraction studies of the section Simulator settings (`benches/study.py`), six runs side by side; its reference ramp at reltol 1e-5 alone is allowed two hours | each run's figure and time |
 | `make model-budget` | the model's block simulations at fast_hot, 1.08 V, seed 1, against the block budgets | pass or the missed budget |
 | `make datasheet RUN=folder` | reads a `signoff run` folder | the plots and electrical table of `doc/datasheet.rst` |
 | `make blocks` | block benches at one corner (`mk/blocks.mk`) | results on the terminal |
@@ -327,8 +356,9 @@ Longer runs are make targets whose results are committed:
 signoff/boxsteer.toml` runs every bench at its corners and mismatch samples, the planted faults
 and the pending list. `signoff run signoff/array.toml` and `signoff run signoff/bias.toml` judge
 each drawn block with DRC, LVS and extraction, and hold full scale on the extracted array and
-bias. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending`, the run ends with SIGNOFF OPEN.
+bias. Only a run whose last line is SIGNOFF PASS is signed off. A run in which all that fails
+stands in `signoff/pending` ends with SIGNOFF OPEN; the rows there today are the project's own
+keys and gate nothing.
 
 ## Ports
 
