@@ -187,8 +187,8 @@ def tone_sfdr(out, dynamics, tone_bin=TONE_BIN):
 # NOISE
 
 def signal_to_noise(out, noise_rms):
-    """Full-scale sine against the integrated output noise, in dB; an estimate,
-    because the noise comes from .noise at one static code."""
+    """Full-scale sine against the integrated output noise at mid-scale, in dB.
+    The bias noise cancels in outp - outn only at mid-scale, so this overstates it."""
     if not noise_rms > 0:
         raise MeasurementError(f"output noise {noise_rms:.4g} V is not positive")
     amplitude = (out[FULL_CODE] - out[0]) / 2

@@ -93,11 +93,14 @@ Operating conditions
      - 10
      -
      - uA
-   * - Load beyond the pins (next stage)
-     -
-     -
+   * - Load beyond the pins (next stage), on each output
+     - 2
+     - 2
      - 2
      - pF
+
+Settling and glitch hold with 2 pF on each output. With less, the clock feedthrough at the
+rising edge of clk takes outp - outn outside 0.5 LSB, and settling within 10 ns fails.
 
 Electrical characteristics
 --------------------------
@@ -203,9 +206,10 @@ Noise
 
 The integrated thermal and flicker noise of the array, bias and loads from 1 kHz to 25 MHz is
 21.7 to 21.8 / 22.0 to 22.1 / 22.7 to 22.8 uV rms on outp - outn at slow_cold / tt / fast_hot
-(1.08 V), which puts a full-scale sine 77.2 to 79.2 dB above it. This is an estimate: it comes
-from ``.noise`` at a static mid-scale code, because ngspice has no periodic noise analysis and
-its devices are silent in transient, so the switching cells and the clock add nothing to it.
+(1.08 V) at mid-scale. The bias noise is common to every unit and cancels in outp - outn only
+there, so the noise is larger at other codes. The figure is an estimate from ``.noise`` at that
+static code, because ngspice has no periodic noise analysis and its devices are silent in
+transient, so the switching cells and the clock add nothing to it.
 
 Timing at the pins
 ------------------
@@ -228,8 +232,10 @@ Timing at the pins
    * - rst_n release before the rising edge of clk
      - 3.0 ns (the routed register needs 0.91 ns)
    * - update edge to the output's 50% crossing, full-scale step
-     - 1.37 / 1.01 / 0.80 ns at slow_cold / tt / fast_hot (extracted array and bias,
-       ``make dynamics``)
+     - 1.37 / 1.01 / 0.80 ns at slow_cold / tt / fast_hot (``make dynamics`` on commit be22434:
+       extracted array and bias, schematic cells with estimated wires, before the cell row was
+       drawn); the drawn row makes the crossing later. Settling, which includes this delay, is
+       in the table above
 
 Setup, hold and recovery come from the routed register and decoder (``make flow-bench``, slow
 and fast Liberty corners with a 5% derate). The flow's SDC adds the clock buffer's 89 to 170 ps

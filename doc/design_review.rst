@@ -462,3 +462,9 @@ design answers. The 10-bit and macro findings stand with their parts in ``signof
      - The README gives the time of the last fresh-clone run, 2177 s at commit c65d5de, and
        the ramp segment's run time since, 1127 to 1186 s in the CI run of commit d0387f9.
      - reading of the README; ``make main`` has not been run on a fresh clone since c65d5de
+   * - E9
+     - minor
+     - The datasheet allowed under 2 pF beyond the pins, rated a full-scale sine against
+       mid-scale noise and gave a schematic-cell crossing as drawn.
+     - Each statement corrected.
+     - reading of the datasheet; no run
