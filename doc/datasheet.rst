@@ -206,10 +206,11 @@ Noise
 
 The integrated thermal and flicker noise of the array, bias and loads from 1 kHz to 25 MHz is
 21.7 to 21.8 / 22.0 to 22.1 / 22.7 to 22.8 uV rms on outp - outn at slow_cold / tt / fast_hot
-(1.08 V) at mid-scale. The bias noise is common to every unit and cancels in outp - outn only
-there, so the noise is larger at other codes. The figure is an estimate from ``.noise`` at that
-static code, because ngspice has no periodic noise analysis and its devices are silent in
-transient, so the switching cells and the clock add nothing to it.
+(1.08 V) at mid-scale, over 40 seeds at each corner (``model`` bench, extracted array and
+bias, CI run of commit ba850cb). The bias noise is common to every unit and cancels in
+outp - outn only there, so the noise is larger at other codes. The figure is an estimate from
+``.noise`` at that static code, because ngspice has no periodic noise analysis and its devices
+are silent in transient, so the switching cells and the clock add nothing to it.
 
 Timing at the pins
 ------------------

@@ -227,27 +227,24 @@ Outcome, against tolerances of 0.05 ns, 0.02 LSB and 0.01 pV s:
 
 ### Release
 
-`signoff run --release` of each configuration at commit d0387f9, run from 23:43 on 2026-12-24
-in a clone beside `../shared`, so each lock check compared the copies, after the CI run above
-had finished and with nothing else on the machine. The three drawn configurations ran on two
-cores each beside the whole IP's, as in CI:
+`signoff run --release` of each configuration at commit ba850cb, run from 16:55 on 2026-12-25
+in a clone beside `../shared`, so each lock check compared the copies, after the CI run of
+ba850cb had finished and with nothing else on the machine. The three drawn configurations ran
+on two cores each beside the whole IP's, as in CI. Commits fda4e1c and ba850cb change no
+netlist, deck or limit against d0387f9, whose CI run gives the figures above.
 
 | Configuration | Verdict | Checks | Time |
 |---|---|---|---|
-| `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 127 s |
-| `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 153 s |
-| `signoff/cell_row.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (settling and spread at three corners), faults (1 of 1) | 2149 s |
-| `signoff/boxsteer.toml` | no verdict: stopped after 4490 s, once every whole-DAC bench but settling had ended at its time-out | lock passed; settling ran (7.167 / 6.015 / 5.683 ns, as in CI); glitch, power, function and the four ramp segments each ended without a figure at their time-outs of the time (20, 30, 15 and 45 minutes) | 4490 s |
+| `signoff/array.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 88 s |
+| `signoff/bias.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (full scale at three corners), faults (1 of 1) | 99 s |
+| `signoff/cell_row.toml` | SIGNOFF PASS | lock, DRC, LVS, pex, spec (settling and spread at three corners), faults (1 of 1) | 1258 s |
+| `signoff/boxsteer.toml` | SIGNOFF PASS | lock, spec (14 of 14 rows, 2921 s), faults (3 of 3, 966 s) | 3888 s |
 
-That machine ran 2.3 to 3 times slower than the one of the CI run: one settling run at
-slow_cold alone took 477 s against 224 s for the whole of `make junctions` (the array's
-extraction and the same run) on the CI run's machine, the three settling runs took 663 to 740 s
-against 202 to 241 s in CI, and the cell row's six runs took 582 to 805 s. The whole-DAC
-benches' time-outs are now five times their longest run in the CI run (25, 35, 25, 100, 55
-and 55 minutes for settling, glitch, function, ramp, sine and power), and the cell row's are
-30 minutes. The whole IP's release run has not been repeated with them. The last whole-IP
-release that passed is that of commit c5352e1, before the cell row was drawn: SIGNOFF PASS with
-lock, spec (14 of 14 rows) and faults (3 of 3) in 1993 s.
+An earlier release attempt at d0387f9, on a machine 2.3 to 3 times slower than that of the CI
+run (one settling run at slow_cold took 477 s against 224 s for the whole of `make junctions`
+on the CI run's machine), got no whole-IP verdict: glitch, power, function and the four ramp
+segments ended at the time-outs of the time (20, 30, 15 and 45 minutes). The time-outs were
+then raised as section Bench run times gives.
 
 No row of the specification is open. Five rows of the project's own stay in `signoff/pending`
 and gate nothing: load_range (one load misses its own block budget of 225 to 275 ohm at two
